@@ -45,9 +45,9 @@ Xclock clk run p1 p1e p2 p2b pd use_a use_b gnd_a gnd_b refb_a refb_b vddclk 0 c
 
 * Cutwell, rippled and quiet
 Xvb vref ibias vb vb_en vdd 0 vb_generator
-Xcore inp inn outp outn vcm vb use_a use_b gnd_a gnd_b refb_a refb_b pd p1e p2 p2b vddclk 0 th_core
+Xcore inp inn outp outn gate_p gate_n vcm vb use_a use_b gnd_a gnd_b refb_a refb_b pd p1e p2 p2b vddclk 0 th_core
 Xvb_quiet vref_quiet ibias_quiet vb_quiet vb_en vdd_quiet 0 vb_generator
-Xcore_quiet inp_quiet inn_quiet outp_quiet outn_quiet vcm vb_quiet use_a use_b gnd_a gnd_b refb_a refb_b pd p1e p2 p2b vddclk 0 th_core
+Xcore_quiet inp_quiet inn_quiet outp_quiet outn_quiet gate_p_quiet gate_n_quiet vcm vb_quiet use_a use_b gnd_a gnd_b refb_a refb_b pd p1e p2 p2b vddclk 0 th_core
 
 * conventional switch, rippled and quiet
 Xconv_p inp_conv ap_conv p1 pd vdd 0 conventional_switch

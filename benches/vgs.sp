@@ -40,14 +40,14 @@ XCload_p outp 0 cap_cmim w=18.26u l=18.26u   ; 0.5 pF next-stage input
 XCload_n outn 0 cap_cmim w=18.26u l=18.26u
 
 .tran 1n {tstop}
-.save v(inp) v(inn) v(vdd) v(xdut.xcore.xswitch_p.gate) v(xdut.xcore.xswitch_n.gate) v(xdut.use_a) v(xdut.use_b)
+.save v(inp) v(inn) v(vdd) v(xdut.gate_p) v(xdut.gate_n) v(xdut.use_a) v(xdut.use_b)
 
 .control
 run
 set wr_singlescale
 set wr_vecnames
-let vgs_p = v(xdut.xcore.xswitch_p.gate) - v(inp)
-let vgs_n = v(xdut.xcore.xswitch_n.gate) - v(inn)
+let vgs_p = v(xdut.gate_p) - v(inp)
+let vgs_n = v(xdut.gate_n) - v(inn)
 let use_a = v(xdut.use_a)
 let use_b = v(xdut.use_b)
 wrdata vgs.txt vgs_p vgs_n use_a use_b v(vdd) v(inp)

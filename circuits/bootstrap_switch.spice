@@ -55,14 +55,9 @@ XMPH q l b vss sg13_lv_nmos w=1u l=0.13u ng=1 ; holds p at the bottom plate duri
 * n-well selector
 XMMA t gate m m sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMMB gate t m m sg13_lv_pmos w=0.3u l=0.13u ng=1
-
-* wiring and well estimates
-XCWT t vss cparasitic c=5f ; estimate: top-plate strap to the refresh and use switches
-XCWB b vss cparasitic c=15f ; estimate: Metal5 bottom plate over substrate, about 0.01 fF/um2
-XCWM m vss cparasitic c=3f ; estimate: n-well of the four PMOS on m
 .ends boost_network
 
-.subckt bootstrap_switch in a vb use_a use_b gnd_a gnd_b refb_a refb_b pd vddclk vss
+.subckt bootstrap_switch in a gate vb use_a use_b gnd_a gnd_b refb_a refb_b pd vddclk vss
 * main switch
 XMS in gate a vss sg13_lv_nmos w=60u l=0.13u ng=12 ; Ron near 50 ohm at 0.5 V input with VGS of 0.70 V
 
@@ -73,7 +68,4 @@ XMD2 dn pd vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ; pulls the gate below thresho
 * boost networks
 XA in gate ta ba vb use_a gnd_a refb_a vddclk vss boost_network
 XB in gate tb bb vb use_b gnd_b refb_b vddclk vss boost_network
-
-* gate wiring
-XCW gate vss cparasitic c=20f ; estimate: 40 um of Metal2 from both networks to Ms, symmetric about the half's axis
 .ends bootstrap_switch

@@ -8,7 +8,7 @@ Xvb vref ibias vb vb_en vdd vss vb_generator
 Xclock clk run p1 p1e p2 p2b pd use_a use_b gnd_a gnd_b refb_a refb_b vddclk vss clock_generator
 
 * core
-Xcore inp inn outp outn vcm vb use_a use_b gnd_a gnd_b refb_a refb_b pd p1e p2 p2b vddclk vss th_core
+Xcore inp inn outp outn gate_p gate_n vcm vb use_a use_b gnd_a gnd_b refb_a refb_b pd p1e p2 p2b vddclk vss th_core
 
 * estimated wire loads
 XCw_vb vb vss cparasitic c=20f          ; VB from the generator to the core, about 200 um

@@ -8,12 +8,6 @@
 XChp outp ap cap_cmim w=25.8u l=25.8u ; 1 pF, sets kT/C and the gain with C_L
 XChn outn an cap_cmim w=25.8u l=25.8u ; matches XChp
 
-* add the plate parasitics
-XCbp ap vss cparasitic c=8f ; Metal5 plate 25.8 um square over field oxide, area plus fringe
-XCbn an vss cparasitic c=8f ; as XCbp
-XCwp outp vss cparasitic c=3f ; top plate route to Mb and the output
-XCwn outn vss cparasitic c=3f ; as XCwp
-
 * switch the output plates to vcm
 XMbp outp p1e vcm vss sg13_lv_nmos w=36u l=0.13u ng=12 ; about 75 ohm at ss_cold with VGS = vddclk - 0.30 V
 XMbn outn p1e vcm vss sg13_lv_nmos w=36u l=0.13u ng=12 ; same orientation as XMbp

@@ -47,7 +47,7 @@ init = {'use_a':0,'use_b':0,'gnd_a':1,'gnd_b':1,'pd':1,'p1':0,'refb_a':0,'refb_b
 sys.path.insert(0, str(ROOT / 'scripts'))
 from cutwell.stress import switch_pairs  # noqa: E402
 
-CUTWELL_PORTS = {'in': 'in_c', 'a': 'a_c', 'vb': 'vb', 'use_a': 'use_a', 'use_b': 'use_b', 'gnd_a': 'gnd_a', 'gnd_b': 'gnd_b',
+CUTWELL_PORTS = {'in': 'in_c', 'a': 'a_c', 'gate': 'gate_c', 'vb': 'vb', 'use_a': 'use_a', 'use_b': 'use_b', 'gnd_a': 'gnd_a', 'gnd_b': 'gnd_b',
                  'refb_a': 'refb_a', 'refb_b': 'refb_b', 'pd': 'pd', 'vddclk': 'vddclk', 'vss': '0'}
 CONVENTIONAL_PORTS = {'in': 'in_v', 'a': 'a_v', 'p1': 'p1', 'pd': 'pd', 'vdd': 'vdd', 'vss': '0'}
 pairs, bulk = switch_pairs(ROOT / 'circuits/bootstrap_switch.spice', 'bootstrap_switch', 'xc', CUTWELL_PORTS)
@@ -67,7 +67,7 @@ def largest(name, pairs):
 
 
 nodes = sorted({n for pr in pairs | bulk | cpairs | cbulk for n in pr if n != '0'} |
-               {'in_c','a_c','in_v','a_v','xv.gate','xc.ta','xc.tb'})
+               {'in_c','a_c','gate_c','in_v','a_v','xv.gate','xc.ta','xc.tb'})
 
 L = []
 w = L.append
@@ -105,7 +105,7 @@ w('Iac a_c 0 PULSE(0 100u 30n 200p 200p 8n 1)')
 w('Iav a_v 0 PULSE(0 100u 30n 200p 200p 8n 1)')
 w('')
 w('* devices under test')
-w('xc in_c a_c vb use_a use_b gnd_a gnd_b refb_a refb_b pd vddclk 0 bootstrap_switch')
+w('xc in_c a_c gate_c vb use_a use_b gnd_a gnd_b refb_a refb_b pd vddclk 0 bootstrap_switch')
 w('XChc a_c hc cap_cmim w=25.8u l=25.8u')
 w('xv in_v a_v p1 pd vdd 0 conventional_switch')
 w('XChv a_v hv cap_cmim w=25.8u l=25.8u')
@@ -117,7 +117,7 @@ w('')
 w('* on-resistance')
 w('let dronc = v(in_c) - v(a_c)')
 w('let dronv = v(in_v) - v(a_v)')
-w('let vgsc = v(xc.gate) - v(in_c)')
+w('let vgsc = v(gate_c) - v(in_c)')
 w('let vgsv = v(xv.gate) - v(in_v)')
 w('meas tran dc0 find dronc at=29.8n')
 w('meas tran dc1 find dronc at=37.8n')
@@ -165,7 +165,7 @@ print(f'switch bench: {len(pairs)} terminal pairs, {len(bulk)} NMOS bulk pairs, 
 
 # stress and idle current of the P half in the function bench
 HALF = 'xdut.xcore.xswitch_p'
-HALF_PORTS = {'in': 'inp', 'a': 'xdut.xcore.ap', 'vb': 'xdut.vb', 'use_a': 'xdut.use_a', 'use_b': 'xdut.use_b',
+HALF_PORTS = {'in': 'inp', 'a': 'xdut.xcore.ap', 'gate': 'xdut.gate_p', 'vb': 'xdut.vb', 'use_a': 'xdut.use_a', 'use_b': 'xdut.use_b',
               'gnd_a': 'xdut.gnd_a', 'gnd_b': 'xdut.gnd_b', 'refb_a': 'xdut.refb_a', 'refb_b': 'xdut.refb_b',
               'pd': 'xdut.pd', 'vddclk': 'vddclk', 'vss': '0'}
 half_pairs, half_bulk = switch_pairs(ROOT / 'circuits/bootstrap_switch.spice', 'bootstrap_switch', HALF, HALF_PORTS)
