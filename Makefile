@@ -2,10 +2,12 @@
 
 CORNER ?= tt
 CONFIG = signoff/cutwell.toml
-BENCHES = function sfdr ripple vgs pedestal stability clocks switch
+BENCHES = function sfdr ripple vgs pedestal stability clocks switch stress
 PYTHON ?= python3
+# Python with the klayout module, for the layout and the LU.b measurement
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: sim test pytest lock deps $(BENCHES) ripple-reltol generated clean
+.PHONY: sim test pytest lock deps layout lub $(BENCHES) ripple-reltol generated clean
 
 # Install the Python packages that the scripts and tests import
 deps:
@@ -21,9 +23,21 @@ $(BENCHES):
 ripple-reltol:
 	$(PYTHON) scripts/reltol_rerun.py --config $(CONFIG) --corner $(CORNER)
 
+# Run the whole-circuit pedestal bench, 30 fixed-seed samples at tt, two at a time; CI does not run it
+pedestal-whole:
+	signoff sim config/pedestal_whole.toml pedestal --corner tt -j 2
+
 # Regenerate the switch bench and the function bench's stress probes from the schematics
 generated:
 	$(PYTHON) scripts/switch_bench.py
+
+# Draw the core from the kit's PCells into build/gds/th_core.gds
+layout:
+	$(LAYOUT_PYTHON) layout/th_core.py
+
+# Measure LU.b on the drawn core as the specification states it
+lub: layout
+	$(LAYOUT_PYTHON) scripts/lub_check.py build/gds/th_core.gds th_core
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests
@@ -32,7 +46,7 @@ lock:
 	signoff lock
 
 # Run the script tests, then every configuration in signoff/
-test: pytest lock
+test: pytest lock layout lub
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "== signoff run $$config"; \

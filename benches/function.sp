@@ -12,7 +12,9 @@ Rddclk vddclk_source vddclk 1
 * references and bias
 Vref vref_source 0 pwl(0 0 100n {vref_v})
 Rref vref_source vref 1k
-Ibias vdd ibias 5u
+* The bias current ramps with vdd, as a bias from the supply would, so that ibias does not sit at
+* its working point while vdd is still at zero.
+Ibias vdd ibias pwl(0 0 100n 5u)
 Vcm vcm_source 0 pwl(0 0 100n 0.3)
 Rcm vcm_source vcm 50
 
@@ -37,7 +39,6 @@ XCload_n outn 0 cap_cmim w=18.26u l=18.26u
 
 .tran 1n {tstop}
 .save v(outp) v(outn) v(xdut.p1e) v(xdut.p2) v(xdut.vb) v(xdut.refb_a) v(xdut.refb_b) v(vdd) v(vddclk)
-.include function_stress_save.spice
 
 .control
 run
@@ -50,6 +51,5 @@ let vb = v(xdut.vb)
 let refb_a = v(xdut.refb_a)
 let refb_b = v(xdut.refb_b)
 wrdata function.txt held p1e p2 vb refb_a refb_b v(vdd) v(vddclk)
-.include function_stress.spice
 .endc
 .end

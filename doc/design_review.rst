@@ -80,3 +80,91 @@ Second review
      - major
      - The sequencer raises run together with vb_en and ready 48 cycles later, so the real sequence matches the start-up measurement with the refresh load present throughout. The clock generator also refreshes both networks while run is low.
      - the sequencer's own bench (not built yet, listed in signoff/pending)
+
+Review of the first circuit
+---------------------------
+
+The first circuit as built was read against the specification after its clean-clone CI run (commit 0a7e62d). Each finding below was fixed at its cause.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The vgs row holds across the input and supply ranges, but the bench stepped vdd alone. The boost-network logic, the pull-down's cascode gate and every phase edge run on vddclk, which stayed at the corner's value.
+     - major
+     - The vgs bench steps vddclk over 1.08 V, 1.20 V and 1.32 V as well as vdd and prints each supply's term apart.
+     - vgs bench, supply_term_mv and clock_supply_term_mv at every corner (row vgs_spread)
+   * - V2
+     - The 5 uA bias was an ideal source that flowed from t = 0, so ibias sat at 0.67 V while vdd was still 0 V and startup_us left out the bias's own rise.
+     - moderate
+     - The bias rises with vdd, with a real edge, in every bench that ramps the supplies.
+     - function bench, startup_us (row startup)
+   * - V3
+     - The conventional switch's phase drivers, hold-off NOR and pull-down cascode ran on vdd, while Cutwell's run on vddclk, so the ripple margin mixed driver-edge modulation with the recharge path.
+     - major
+     - The conventional switch's logic runs on vddclk. Only its boost capacitor recharges from vdd.
+     - ripple bench, margin_db at every corner (row ripple_margin); switch bench, ron_ratio (rows conventional_ron_match_low and _high)
+   * - V4
+     - Thirty samples of the 800 ns whole-circuit pedestal bench at each of three corners would cost about 156 core-minutes.
+     - major
+     - The pedestal bench runs th_core alone from bench phases and a bench VB with no start-up. The whole-circuit deck stays a make target, and both sigmas at tt are recorded side by side and judged by the 95 % band for two 30-sample sigmas (a ratio from 0.69 to 1.45).
+     - pedestal bench at every corner (row pedestal_sigma); ``make pedestal-whole``
+   * - V5
+     - CI's limit is 120 minutes and a later machine may have only 2 cores. The first circuit's run took 174 core-minutes before the layout, the 90 pedestal samples and the extracted benches were added.
+     - major
+     - ``.ci/run`` prints its wall and CPU time, the README tables each bench's CPU time from the clean-clone run, and the vgs and pedestal benches were shortened without changing what their rows measure. The budget is 200 core-minutes.
+     - the time that the clean-clone ``.ci/run`` prints
+   * - V6
+     - At ss_cold the largest non-harmonic bin of the sfdr record was -97.2 dBc against -89.7 dBc for HD3, so the SFDR figure stood only 7.5 dB above the simulator's floor, which was not printed.
+     - moderate
+     - The sfdr bench prints floor_dbc, the largest bin that is no harmonic up to the 9th, beside sfdr_dbc.
+     - sfdr bench, floor_dbc at every corner; tests/test_spectrum.py
+   * - V7
+     - The kit's deck flags N+ active that does not touch the tie region grown by 20 um (LU.b), so an NMOS active with one end 18 um and the other 25 um from the only tie passes, while every part must lie within 20 um.
+     - major
+     - scripts/lub_check.py measures LU.b as stated: N+ active outside an n-well, less the ties grown by 20 um, must be empty.
+     - tests/test_lub.py on planted shapes; the script's run on the drawn core in CI
+
+Review of the plan for the drawn core, the model and the logic
+--------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The sign-off command renames a probe only on an instance of the drawn cell placed in the deck itself, and device probes do not survive extraction, so probes into the core through cutwell would find no vector once th_core is extracted.
+     - critical
+     - th_core brings out both switch gates as ports (gate_p, gate_n). bootstrap_switch and sampling_network stay listed beside th_core. Stress and idle current are judged in decks that hold the switch's schematic devices (the switch and stress benches).
+     - every row that had a figure keeps one with the core extracted, at every corner
+   * - P2
+     - A model fed VB at the end of refresh reads about 7 dB above the transistors, and one fed VB's DC slope far below, because the refresh path passes about half of VB's 37 MHz ripple.
+     - major
+     - The model's ripple term is taken from a block run's capacitor voltage at the end of each refresh, rippled less quiet.
+     - model_agreement at every corner (the model is not built yet)
+   * - P3
+     - The extracted core, 90 pedestal samples, the model, the logic, its flow and three more faults would reach 220 to 280 core-minutes.
+     - major
+     - A core-level pedestal bench, short vgs segments, faults aimed at short benches or at LVS, long records as make targets, and a printed CI time. Budget: 200 core-minutes.
+     - the time that the clean-clone ``.ci/run`` prints
+   * - P4
+     - The own LU.b script was skipped on the grounds that the kit's deck measures the rule as the specification states it, which it does not.
+     - major
+     - scripts/lub_check.py, tested on planted shapes and run on the drawn core. The wide-line spacing rules are measured by the kit's deck as stated, and the README quotes the DRC log lines that show they ran.
+     - tests/test_lub.py; the script's run on th_core in CI
+   * - P5
+     - The core-level and whole-circuit pedestal benches draw different mismatch for the same seeds, so two 30-sample sigmas compared within 20 % would miss a correct bench about 28 % of the time.
+     - moderate
+     - Their agreement is judged by the 95 % band for two 30-sample sigmas, a ratio from 0.69 to 1.45.
+     - ``make pedestal-whole`` and the pedestal bench at tt, recorded side by side in the README
