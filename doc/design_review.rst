@@ -16,7 +16,7 @@ Before design work the plan was checked by reading and hand arithmetic, with no 
      - At tt with 0.725 V input and network B in use, network A's gate-side use PMOS, powered from its own top plate at VB, conducts from the boosted gate into VB. VGS collapses at the top of the input range.
      - critical
      - The gate-side use PMOS has its gate driver and n-well on max(T, G) of its own network. No use switch is driven from the shared gate.
-     - vgs bench, VGS for tracks served by A and by B apart (spread_a_mv, spread_b_mv); function bench, idle_na (row function_idle_current); switch bench, idle_na (row switch_idle_current)
+     - vgs bench, VGS for tracks served by A and by B apart (spread_a_mv, spread_b_mv); stress bench, idle_na (row circuit_idle_current); switch bench, idle_na (row switch_idle_current)
    * - R2
      - A plain PMOS flipped-voltage follower drops M1 out of saturation when vdd is high (V_SD1 = VB + V_SG2 - vdd goes negative), so VB follows vdd at ff_hot.
      - critical
@@ -26,7 +26,7 @@ Before design work the plan was checked by reading and hand arithmetic, with no 
      - Level shifters powered from the top plate and returned to vss swing 1.425 V, and a top plate left floating at VB + vin while the gate is pulled down puts 1.425 V across the use PMOS.
      - major
      - Level shifting inside a network runs between the plates of C_X. The bottom plate is grounded before the top plate is released, and NMOS that hold off a boosted node are cascoded.
-     - function bench, stress_v of the P half over the whole run (row function_stress); switch bench, stress_v (row switch_stress, still open at ff_hot)
+     - stress bench, stress_v of the P half over start-up and run (row circuit_stress, still open at ff_hot); switch bench, stress_v (row switch_stress, still open at ff_hot)
    * - R4
      - With C_X = 1 pF the input term of the VGS spread is about 31 mV before Ms's overlap and the 0.9 factor of cap_cmim at bcs, which puts the spread near 60 mV.
      - critical at ff_hot

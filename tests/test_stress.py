@@ -51,6 +51,6 @@ def test_missing_port_or_cell_fails():
 
 
 def test_generated_benches_are_current():
-    print("the committed switch bench and function probes match their schematics")
+    print("the committed switch and stress benches match their schematics")
     done = subprocess.run([sys.executable, str(ROOT / "scripts/switch_bench.py"), "--check"], capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
