@@ -27,6 +27,15 @@ ripple-reltol:
 pedestal-whole:
 	signoff sim config/pedestal_whole.toml pedestal --corner tt -j 2
 
+# Run the sfdr, block and core benches once at the four crossing corners, two simulations at a time
+CROSSING_CORNERS = ss_cold_high,ff_hot_low,ss_bcs,ff_wcs
+.PHONY: crossings
+crossings: layout
+	status=0; \
+	signoff sim config/crossings.toml sfdr clocks switch stability --corner $(CROSSING_CORNERS) -j 2 --out build/crossings || status=1; \
+	signoff sim config/th_core_crossings.toml core --corner $(CROSSING_CORNERS) -j 2 --out build/crossings_core || status=1; \
+	exit $$status
+
 # Regenerate the switch bench and the function bench's stress probes from the schematics
 generated:
 	$(PYTHON) scripts/switch_bench.py

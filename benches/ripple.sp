@@ -50,12 +50,23 @@ Xvb_quiet vref_quiet ibias_quiet vb_quiet vb_en vdd_quiet 0 vb_generator
 Xcore_quiet inp_quiet inn_quiet outp_quiet outn_quiet gate_p_quiet gate_n_quiet vcm vb_quiet use_a use_b gnd_a gnd_b refb_a refb_b pd p1e p2 p2b vddclk 0 th_core
 
 * conventional switch, rippled and quiet
-Xconv_p inp_conv ap_conv p1 pd vdd 0 conventional_switch
-Xconv_n inn_conv an_conv p1 pd vdd 0 conventional_switch
+* The logic of both copies runs on vddclk, as Cutwell's does, and only the recharge comes from vdd.
+Xconv_p inp_conv ap_conv p1 pd vdd vddclk 0 conventional_switch
+Xconv_n inn_conv an_conv p1 pd vdd vddclk 0 conventional_switch
 Xsampling_conv ap_conv an_conv outp_conv outn_conv vcm p1e p2 p2b vddclk 0 sampling_network
-Xconv_quiet_p inp_conv_quiet ap_conv_quiet p1 pd vdd_quiet 0 conventional_switch
-Xconv_quiet_n inn_conv_quiet an_conv_quiet p1 pd vdd_quiet 0 conventional_switch
+Xconv_quiet_p inp_conv_quiet ap_conv_quiet p1 pd vdd_quiet vddclk 0 conventional_switch
+Xconv_quiet_n inn_conv_quiet an_conv_quiet p1 pd vdd_quiet vddclk 0 conventional_switch
 Xsampling_conv_quiet ap_conv_quiet an_conv_quiet outp_conv_quiet outn_conv_quiet vcm p1e p2 p2b vddclk 0 sampling_network
+
+* estimated plate wiring of the conventional sampling networks, which no extraction covers
+XCw_ap_conv ap_conv 0 cparasitic c=8f          ; Metal5 plate 25.8 um square over field oxide
+XCw_an_conv an_conv 0 cparasitic c=8f
+XCw_ap_conv_quiet ap_conv_quiet 0 cparasitic c=8f
+XCw_an_conv_quiet an_conv_quiet 0 cparasitic c=8f
+XCw_outp_conv outp_conv 0 cparasitic c=3f      ; top plate route to Mb and the output
+XCw_outn_conv outn_conv 0 cparasitic c=3f
+XCw_outp_conv_quiet outp_conv_quiet 0 cparasitic c=3f
+XCw_outn_conv_quiet outn_conv_quiet 0 cparasitic c=3f
 
 * next stages
 XCload_p outp 0 cap_cmim w=18.26u l=18.26u   ; 0.5 pF next-stage input on every output

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from cutwell import MeasureError
 from cutwell.held import held_samples, last
-from cutwell.spectrum import amplitudes, fold, sfdr
+from cutwell.spectrum import amplitudes, floor, fold, sfdr
 from cutwell.waveform import figure, read_table
 
 import numpy as np
@@ -26,9 +26,13 @@ def main():
     value, worst = sfdr(held, arguments.signal_bin)
     spectrum = amplitudes(held)
     image = fold(arguments.points // 2 - arguments.signal_bin, arguments.points)
+    floor_dbc, floor_bin = floor(held, arguments.signal_bin)
     print(f"sfdr: largest spur on bin {worst}; the A/B image (fs/2 - fin) is bin {image}")
+    print(f"sfdr: largest bin that is no harmonic up to the 9th is bin {floor_bin}, {-value - floor_dbc:.1f} dB below the worst spur")
     figure("sfdr_dbc", value)
     figure("worst_bin", worst)
+    figure("floor_dbc", floor_dbc)
+    figure("floor_bin", floor_bin)
     figure("image_dbc", 20 * np.log10(spectrum[image] / spectrum[arguments.signal_bin]))
 
 

@@ -10,6 +10,8 @@ import numpy as np
 from cutwell import MeasureError
 from cutwell.waveform import crossings, figure, read_table, sample
 
+COLUMNS = ["vgs_p", "vgs_n", "use_a", "use_b", "vb", "v(vdd)", "v(vddclk)", "v(inp)", "v(inn)", "v(valid)"]
+
 
 def mid_track(table, phase):
     """Middle of every pulse of a use phase."""
@@ -20,48 +22,92 @@ def mid_track(table, phase):
     return np.array(middles)
 
 
+def mid_track_samples(table):
+    """VGS of both halves in the middle of every measured track, with its network, supplies, input and VB."""
+    rows = []
+    for network in ("a", "b"):
+        instants = mid_track(table, f"use_{network}")
+        if not instants.size:
+            continue
+        at = {name: sample(table["time"], table[name], instants) for name in COLUMNS}
+        for index, instant in enumerate(instants):
+            if at["v(valid)"][index] < 0.5:
+                continue
+            for half, source in (("p", "v(inp)"), ("n", "v(inn)")):
+                rows.append({"network": network, "half": half, "time": instant,
+                             "vdd": round(float(at["v(vdd)"][index]), 2), "vddclk": round(float(at["v(vddclk)"][index]), 2),
+                             "input": round(float(at[source][index]), 3), "vgs": float(at[f"vgs_{half}"][index]),
+                             "vb": float(at["vb"][index])})
+    return rows
+
+
+def grouped(rows, keys):
+    """Rows gathered by the values of the given keys."""
+    groups = {}
+    for row in rows:
+        groups.setdefault(tuple(row[key] for key in keys), []).append(row)
+    return groups
+
+
+def term(rows, fixed, varied):
+    """Largest VGS range over the varied quantity, at fixed values of the others, among groups where it varies."""
+    ranges = []
+    for members in grouped(rows, fixed).values():
+        if len({row[varied] for row in members}) > 1:
+            ranges.append(np.ptp([row["vgs"] for row in members]))
+    if not ranges:
+        raise MeasureError(f"no two measured tracks differ in {varied} alone")
+    return max(ranges)
+
+
+def check_coverage(rows, vb_tolerance):
+    """MeasureError unless every supply pair has both networks at three input levels and a settled VB."""
+    if not rows:
+        raise MeasureError("no measured track in the run")
+    pairs = grouped(rows, ["vdd", "vddclk"])
+    for supply in ("vdd", "vddclk"):
+        levels = sorted({row[supply] for row in rows})
+        if len(levels) < 3:
+            raise MeasureError(f"{supply} takes only the levels {levels}")
+    for (vdd, vddclk), members in pairs.items():
+        for network in ("a", "b"):
+            own = [row for row in members if row["network"] == network]
+            inputs = sorted({row["input"] for row in own})
+            if len(inputs) < 3:
+                raise MeasureError(f"network {network} meets the inputs {inputs} only at vdd {vdd} V, vddclk {vddclk} V")
+            drift = np.ptp([row["vb"] for row in own])
+            if drift > vb_tolerance:
+                raise MeasureError(f"VB moves by {1e3 * drift:.2f} mV over the tracks of network {network} "
+                                   f"at vdd {vdd} V, vddclk {vddclk} V, so it has not settled")
+    return pairs
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--table", default="vgs.txt")
-    parser.add_argument("--start", type=float, default=0.2e-6, help="start of the first supply step, in s")
-    parser.add_argument("--segment", type=float, default=1.2e-6, help="length of a supply step, in s")
-    parser.add_argument("--settle", type=float, default=0.2e-6, help="time left for VB to settle after a step, in s")
-    parser.add_argument("--steps", type=int, default=3)
+    parser.add_argument("--vb-tolerance", type=float, default=0.5e-3,
+                        help="largest VB drift over one network's tracks of a supply pair, in V")
     arguments = parser.parse_args()
     path = Path(os.environ.get("SIGNOFF_DIR", ".")) / arguments.table
     print(f"vgs: reading {path}")
-    table = read_table(path, ["vgs_p", "vgs_n", "use_a", "use_b", "v(vdd)", "v(inp)"])
+    table = read_table(path, COLUMNS)
 
-    # Sample VGS in mid-track, by network and supply step
-    rows = []
-    for network in ("a", "b"):
-        for instant in mid_track(table, f"use_{network}"):
-            offset = instant - arguments.start
-            step, within = int(offset // arguments.segment), offset % arguments.segment
-            if 0 <= step < arguments.steps and within > arguments.settle:
-                for half in ("p", "n"):
-                    rows.append((network, half, step, within, float(sample(table["time"], table[f"vgs_{half}"], [instant])[0])))
-    if not rows:
-        raise MeasureError("no track phase lies inside a settled supply step")
-    for network in ("a", "b"):
-        for step in range(arguments.steps):
-            if not any(row[0] == network and row[2] == step for row in rows):
-                raise MeasureError(f"network {network} serves no track in supply step {step}")
-    values = np.array([row[4] for row in rows])
+    # Sample VGS in mid-track of every measured track
+    rows = mid_track_samples(table)
+    pairs = check_coverage(rows, arguments.vb_tolerance)
+    values = np.array([row["vgs"] for row in rows])
+    print(f"vgs: {len(rows)} mid-track samples at {len(pairs)} supply pairs, VGS from {values.min():.4f} V to {values.max():.4f} V")
+    for (vdd, vddclk), members in sorted(pairs.items()):
+        print(f"vgs: vdd {vdd:.2f} V, vddclk {vddclk:.2f} V: VGS {min(row['vgs'] for row in members):.4f} V "
+              f"to {max(row['vgs'] for row in members):.4f} V, VB {np.mean([row['vb'] for row in members]):.4f} V")
 
     # Split the spread into its input and supply terms
-    input_term = max(np.ptp([row[4] for row in rows if row[1] == half and row[2] == step])
-                     for half in ("p", "n") for step in range(arguments.steps))
-    grid = {}
-    for network, half, step, within, value in rows:
-        grid.setdefault((half, round(within / 50e-9)), {})[step] = value
-    supply_term = max((np.ptp(list(by_step.values())) for by_step in grid.values() if len(by_step) == arguments.steps), default=np.nan)
-    print(f"vgs: {len(rows)} mid-track samples, VGS from {values.min():.4f} V to {values.max():.4f} V")
     figure("spread_mv", 1e3 * np.ptp(values))
-    figure("input_term_mv", 1e3 * input_term)
-    figure("supply_term_mv", 1e3 * supply_term)
+    figure("input_term_mv", 1e3 * term(rows, ["vdd", "vddclk", "network"], "input"))
+    figure("supply_term_mv", 1e3 * term(rows, ["vddclk", "network", "half", "input"], "vdd"))
+    figure("vddclk_term_mv", 1e3 * term(rows, ["vdd", "network", "half", "input"], "vddclk"))
     for network in ("a", "b"):
-        figure(f"spread_{network}_mv", 1e3 * np.ptp([row[4] for row in rows if row[0] == network]))
+        figure(f"spread_{network}_mv", 1e3 * np.ptp([row["vgs"] for row in rows if row["network"] == network]))
     figure("vgs_mid_v", float(np.median(values)))
 
 

@@ -34,18 +34,44 @@ def phases(time):
     return np.where(phase < 22e-9, 1.2, 0.0), np.where((phase > 25e-9) & (phase < 47e-9), 1.2, 0.0)
 
 
-@pytest.mark.parametrize("offset_mv", [0.4, -0.7])
-def test_pedestal_reads_offset_and_gain(tmp_path, offset_mv):
-    print(f"a held output of -0.65 times (input + {offset_mv} mV) reads that offset and gain")
-    time = np.arange(0, 800e-9, STEP)
+def use_phases(time):
+    cycle = np.floor(time / PERIOD)
+    track = (time % PERIOD) < 22e-9
+    return np.where(track & (cycle % 2 == 0), 1.2, 0.0), np.where(track & (cycle % 2 == 1), 1.2, 0.0)
+
+
+def pedestal_table(path, duration, step_time, offset_a_mv, offset_b_mv, gain=0.65):
+    # The held output of each hold is -gain times (input + the serving network's offset), where the
+    # network that served the track before it is A in even cycles and B in odd ones.
+    time = np.arange(0, duration, STEP)
     p1e, p2 = phases(time)
-    differential = np.where(time > 500e-9, 20e-3, 0.0)
-    held = -0.65 * (differential + offset_mv * 1e-3)
-    write_table(tmp_path / "pedestal.txt", {"time": time, "held": held, "p1e": p1e, "p2": p2})
+    use_a, use_b = use_phases(time)
+    cycle = np.floor(time / PERIOD)
+    offset = np.where(cycle % 2 == 0, offset_a_mv, offset_b_mv) * 1e-3
+    differential = np.where(cycle * PERIOD + 22e-9 > step_time, 20e-3, 0.0)
+    write_table(path, {"time": time, "held": -gain * (differential + offset), "p1e": p1e, "p2": p2,
+                       "use_a": use_a, "use_b": use_b})
+
+
+@pytest.mark.parametrize("offset_a_mv, offset_b_mv", [(0.4, -0.7), (-0.7, 0.4)])
+def test_pedestal_reads_each_network(tmp_path, offset_a_mv, offset_b_mv):
+    print(f"offsets of {offset_a_mv} mV on A and {offset_b_mv} mV on B read apart, their mean as offset_mv")
+    pedestal_table(tmp_path / "pedestal.txt", 300e-9, 176e-9, offset_a_mv, offset_b_mv)
     code, figures, output = run("pedestal_figures.py", tmp_path)
     assert code == 0, output
-    assert figures["offset_mv"] == pytest.approx(offset_mv, rel=1e-6)
+    assert figures["offset_a_mv"] == pytest.approx(offset_a_mv, rel=1e-6)
+    assert figures["offset_b_mv"] == pytest.approx(offset_b_mv, rel=1e-6)
+    assert figures["offset_mv"] == pytest.approx((offset_a_mv + offset_b_mv) / 2, rel=1e-6)
     assert figures["gain"] == pytest.approx(0.65, rel=1e-6)
+
+
+def test_pedestal_reads_the_whole_circuit_timing(tmp_path):
+    print("the whole-circuit timing, a step at 500 ns after four settling samples, reads the same way")
+    pedestal_table(tmp_path / "pedestal.txt", 800e-9, 500e-9, 0.3, 0.1, gain=0.66)
+    code, figures, output = run("pedestal_figures.py", tmp_path, "--step-time", "500e-9", "--cycles", "1", "--settle", "4")
+    assert code == 0, output
+    assert figures["offset_mv"] == pytest.approx(0.2, rel=1e-6)
+    assert figures["gain"] == pytest.approx(0.66, rel=1e-6)
 
 
 def test_pedestal_fails_on_a_missing_table(tmp_path):
@@ -54,38 +80,158 @@ def test_pedestal_fails_on_a_missing_table(tmp_path):
     assert code != 0
 
 
-def use_phases(time):
-    cycle = np.floor(time / PERIOD)
-    track = (time % PERIOD) < 22e-9
-    return np.where(track & (cycle % 2 == 0), 1.2, 0.0), np.where(track & (cycle % 2 == 1), 1.2, 0.0)
+def test_pedestal_fails_without_the_use_phases(tmp_path):
+    print("a table without use_b fails, since the networks cannot be told apart")
+    time = np.arange(0, 300e-9, STEP)
+    p1e, p2 = phases(time)
+    write_table(tmp_path / "pedestal.txt", {"time": time, "held": np.zeros_like(time), "p1e": p1e, "p2": p2,
+                                            "use_a": use_phases(time)[0]})
+    code, _, output = run("pedestal_figures.py", tmp_path)
+    assert code != 0
+    assert "use_b" in output
 
 
-def test_vgs_splits_input_and_supply_terms(tmp_path):
-    print("VGS that falls 20 mV over the input ramp and steps 3 mV with vdd reads those terms")
-    time = np.arange(0, 3.8e-6, STEP)
+def test_pedestal_fails_when_one_network_never_serves(tmp_path):
+    print("a run in which network B never serves fails")
+    time = np.arange(0, 300e-9, STEP)
+    p1e, p2 = phases(time)
+    use_a = np.where((time % PERIOD) < 22e-9, 1.2, 0.0)
+    write_table(tmp_path / "pedestal.txt", {"time": time, "held": -0.65 * np.where(time > 176e-9, 20e-3, 0.0),
+                                            "p1e": p1e, "p2": p2, "use_a": use_a, "use_b": np.zeros_like(time)})
+    code, _, output = run("pedestal_figures.py", tmp_path)
+    assert code != 0
+    assert "network b" in output
+
+
+def test_pedestal_fails_on_a_step_of_the_wrong_sign(tmp_path):
+    print("a held output that follows the input with the wrong sign fails")
+    pedestal_table(tmp_path / "pedestal.txt", 300e-9, 176e-9, 0.1, 0.1, gain=-0.65)
+    code, _, output = run("pedestal_figures.py", tmp_path)
+    assert code != 0
+    assert "wrong way" in output
+
+
+# vgs schedule: supply pairs of four tracks each (inputs low, high, middle, middle), two tracks apart
+LEVELS = (0.275, 0.725, 0.5, 0.5)
+PAIRS = ((1.20, 1.20), (1.08, 1.08), (1.08, 1.32), (1.32, 1.32), (1.32, 1.08))
+
+
+def vgs_table(path, model, pairs=PAIRS, use_b_on=True, vb_drift=0.0, drop=None):
+    # Each change falls 15 ns before a cycle ends, in its hold, and the first track of every pair is an A track.
+    cycles = []
+    for vdd, vddclk in pairs:
+        cycles += [(vdd, vddclk, 0.5, 0.0)] * 2
+        cycles += [(vdd, vddclk, level, 1.0) for level in LEVELS]
+    time = np.arange(0, len(cycles) * PERIOD, 0.5e-9)
+    index = np.minimum(np.floor((time + 15e-9) / PERIOD).astype(int), len(cycles) - 1)
+    vdd, vddclk, inp, valid = (np.array([cycles[i][column] for i in index]) for column in range(4))
+    inn = 1.0 - inp
     use_a, use_b = use_phases(time)
-    start, segment, settle = 0.2e-6, 1.2e-6, 0.2e-6
-    step = np.clip(np.floor((time - start) / segment), 0, 2)
-    within = np.clip((time - start) - step * segment, 0, segment)
-    ramp = np.clip((within - settle) / (segment - settle), 0, 1)
-    vdd = 1.08 + 0.12 * step
-    vgs = 0.70 - 0.020 * ramp + 0.003 * step
-    write_table(tmp_path / "vgs.txt", {"time": time, "vgs_p": vgs, "vgs_n": vgs, "use_a": use_a, "use_b": use_b,
-                                       "v(vdd)": vdd, "v(inp)": 0.275 + 0.45 * ramp})
+    network_b = use_b > 0.6
+    columns = {"time": time, "vgs_p": model(inp, vdd, vddclk, network_b), "vgs_n": model(inn, vdd, vddclk, network_b),
+               "use_a": use_a, "use_b": use_b if use_b_on else np.zeros_like(time), "vb": 0.77 + vb_drift * time / time[-1],
+               "v(vdd)": vdd, "v(vddclk)": vddclk, "v(inp)": inp, "v(inn)": inn, "v(valid)": valid}
+    if drop:
+        del columns[drop]
+    write_table(path, columns)
+
+
+def linear_vgs(input_mv=20.0, vdd_mv=3.0, vddclk_mv=1.0, network_mv=0.5):
+    def model(vin, vdd, vddclk, network_b):
+        return (0.70 - 1e-3 * input_mv * (vin - 0.275) / 0.45 + 1e-3 * vdd_mv * (vdd - 1.08) / 0.24
+                + 1e-3 * vddclk_mv * (vddclk - 1.08) / 0.24 + 1e-3 * network_mv * network_b)
+    return model
+
+
+def test_vgs_splits_input_and_both_supply_terms(tmp_path):
+    print("VGS that falls 20 mV over the input, rises 3 mV with vdd and 1 mV with vddclk reads those terms")
+    vgs_table(tmp_path / "vgs.txt", linear_vgs())
     code, figures, output = run("vgs_figures.py", tmp_path)
     assert code == 0, output
-    assert 18 < figures["input_term_mv"] <= 20.001
-    assert figures["supply_term_mv"] == pytest.approx(6, abs=0.01)
-    assert figures["spread_mv"] == pytest.approx(figures["input_term_mv"] + 6, abs=0.5)
+    assert figures["input_term_mv"] == pytest.approx(20, abs=0.01)
+    assert figures["supply_term_mv"] == pytest.approx(3, abs=0.01)
+    assert figures["vddclk_term_mv"] == pytest.approx(1, abs=0.01)
+    assert figures["spread_mv"] == pytest.approx(24.5, abs=0.01)
+    assert figures["spread_a_mv"] == pytest.approx(24, abs=0.01)
+    assert figures["spread_b_mv"] == pytest.approx(24, abs=0.01)
+
+
+@pytest.mark.parametrize("low_clock_mv, high_clock_mv", [(3.0, 5.0), (5.0, 3.0)])
+def test_vgs_supply_term_is_the_worst_in_either_order(tmp_path, low_clock_mv, high_clock_mv):
+    print(f"a vdd slope of {low_clock_mv} mV at vddclk 1.08 V and {high_clock_mv} mV at 1.32 V reads 5 mV")
+    def model(vin, vdd, vddclk, network_b):
+        slope = np.where(vddclk < 1.2, low_clock_mv, high_clock_mv)
+        return 0.70 - 0.02 * (vin - 0.275) / 0.45 + 1e-3 * slope * (vdd - 1.08) / 0.24
+    vgs_table(tmp_path / "vgs.txt", model)
+    code, figures, output = run("vgs_figures.py", tmp_path)
+    assert code == 0, output
+    assert figures["supply_term_mv"] == pytest.approx(5, abs=0.01)
+
+
+@pytest.mark.parametrize("low_mv, high_mv", [(1.0, 2.5), (2.5, 1.0)])
+def test_vgs_clock_term_is_the_worst_in_either_order(tmp_path, low_mv, high_mv):
+    print(f"a vddclk slope of {low_mv} mV at vdd 1.08 V and {high_mv} mV at 1.32 V reads 2.5 mV")
+    def model(vin, vdd, vddclk, network_b):
+        slope = np.where(vdd < 1.2, low_mv, high_mv)
+        return 0.70 - 0.02 * (vin - 0.275) / 0.45 + 1e-3 * slope * (vddclk - 1.08) / 0.24
+    vgs_table(tmp_path / "vgs.txt", model)
+    code, figures, output = run("vgs_figures.py", tmp_path)
+    assert code == 0, output
+    assert figures["vddclk_term_mv"] == pytest.approx(2.5, abs=0.01)
 
 
 def test_vgs_fails_when_a_network_never_serves(tmp_path):
     print("a run in which network B never serves a track fails")
-    time = np.arange(0, 3.8e-6, STEP)
-    use_a, _ = use_phases(time)
-    write_table(tmp_path / "vgs.txt", {"time": time, "vgs_p": np.full_like(time, 0.7), "vgs_n": np.full_like(time, 0.7),
-                                       "use_a": use_a, "use_b": np.zeros_like(time), "v(vdd)": np.full_like(time, 1.2),
-                                       "v(inp)": np.full_like(time, 0.5)})
+    vgs_table(tmp_path / "vgs.txt", linear_vgs(), use_b_on=False)
     code, _, output = run("vgs_figures.py", tmp_path)
     assert code != 0
     assert "network b" in output
+
+
+def test_vgs_fails_when_vddclk_never_steps(tmp_path):
+    print("a run in which vddclk stays at 1.2 V fails")
+    vgs_table(tmp_path / "vgs.txt", linear_vgs(), pairs=((1.08, 1.2), (1.2, 1.2), (1.32, 1.2)))
+    code, _, output = run("vgs_figures.py", tmp_path)
+    assert code != 0
+    assert "vddclk" in output
+
+
+def test_vgs_fails_while_vb_settles(tmp_path):
+    print("VB that drifts by 20 mV over the run, over 1 mV between two tracks of one network, fails")
+    vgs_table(tmp_path / "vgs.txt", linear_vgs(), vb_drift=20e-3)
+    code, _, output = run("vgs_figures.py", tmp_path)
+    assert code != 0
+    assert "settled" in output
+
+
+def test_vgs_fails_on_a_missing_column(tmp_path):
+    print("a table without the valid marker fails")
+    vgs_table(tmp_path / "vgs.txt", linear_vgs(), drop="v(valid)")
+    code, _, output = run("vgs_figures.py", tmp_path)
+    assert code != 0
+    assert "valid" in output
+
+
+def test_sfdr_prints_the_floor_beside_the_spur(tmp_path):
+    print("HD3 at -90 dBc and a bin-27 tone at -97 dBc read sfdr 90 dBc and floor -97 dBc on bin 27")
+    time = np.arange(0, 66 * PERIOD, 0.5e-9)
+    p1e, p2 = phases(time)
+    cycle = np.floor(time / PERIOD)
+    index = cycle - 2
+    held = 0.29 * (np.sin(2 * np.pi * 29 * index / 64) + 10 ** (-90 / 20) * np.sin(2 * np.pi * 23 * index / 64)
+                   + 10 ** (-97 / 20) * np.sin(2 * np.pi * 27 * index / 64))
+    write_table(tmp_path / "sfdr.txt", {"time": time, "held": held, "p1e": p1e, "p2": p2})
+    code, figures, output = run("sfdr_figures.py", tmp_path)
+    assert code == 0, output
+    assert figures["sfdr_dbc"] == pytest.approx(90, abs=0.01)
+    assert figures["worst_bin"] == 23
+    assert figures["floor_dbc"] == pytest.approx(-97, abs=0.01)
+    assert figures["floor_bin"] == 27
+
+
+def test_sfdr_fails_on_a_garbled_table(tmp_path):
+    print("a table with a non-numeric line fails")
+    (tmp_path / "sfdr.txt").write_text("time held p1e p2\n0 0 0 0\n1e-9 x 0 0\n2e-9 0 0 0\n")
+    code, _, output = run("sfdr_figures.py", tmp_path)
+    assert code != 0
+    assert "not numeric" in output

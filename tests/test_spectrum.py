@@ -3,7 +3,7 @@ import numpy as np
 import pytest
 
 from cutwell import MeasureError
-from cutwell.spectrum import amplitudes, check_plan, fold, ripple_bins, ripple_spur, sfdr, worst_spur
+from cutwell.spectrum import amplitudes, check_plan, floor, fold, harmonic_bins, ripple_bins, ripple_spur, sfdr, worst_spur
 
 POINTS = 64
 
@@ -119,3 +119,44 @@ def test_ripple_spur_refuses_unequal_or_identical_records():
         ripple_spur(tone(29, 0.3), tone(29, 0.3)[:32], 29, [9])
     with pytest.raises(MeasureError):
         ripple_spur(tone(29, 0.3), tone(29, 0.3), 29, [9])
+
+
+def test_harmonic_bins_of_the_sfdr_plan():
+    print("harmonics 2 to 9 of bin 29 of 64 fold onto bins 6, 23, 12, 17, 18, 11, 24 and 5")
+    assert harmonic_bins(POINTS, 29) == [5, 6, 11, 12, 17, 18, 23, 24]
+
+
+def test_floor_leaves_out_harmonics_and_dc():
+    print("HD3 at -90 dBc, HD9 at -80 dBc and DC are passed over; bin 27 at -97 dBc is the floor")
+    record = (tone(29, 0.3) + tone(23, 0.3 * 10 ** (-90 / 20)) + tone(5, 0.3 * 10 ** (-80 / 20))
+              + tone(27, 0.3 * 10 ** (-97 / 20)) + tone(14, 0.3 * 10 ** (-120 / 20)) + 0.1)
+    level, bin_ = floor(record, 29)
+    assert bin_ == 27
+    assert level == pytest.approx(-97, abs=0.01)
+
+
+@pytest.mark.parametrize("large, small", [(27, 3), (3, 27)])
+def test_floor_in_either_order(large, small):
+    print(f"the larger of two bins that are no harmonic wins, bins {large} and {small}")
+    record = tone(29, 0.3) + tone(large, 3e-5) + tone(small, 1e-5)
+    level, bin_ = floor(record, 29)
+    assert bin_ == large
+    assert level == pytest.approx(20 * np.log10(1e-4), abs=0.01)
+
+
+def test_floor_counts_the_nyquist_bin():
+    print("a bin at fs/2 is no harmonic of bin 29 and is not left out")
+    record = tone(29, 0.3) + 3e-5 * (-1.0) ** np.arange(POINTS) + tone(27, 1e-5)
+    assert floor(record, 29)[1] == 32
+
+
+def test_floor_refuses_garbled_records():
+    print("a short, odd or signal-free record fails")
+    with pytest.raises(MeasureError):
+        floor(np.zeros(5), 2)
+    with pytest.raises(MeasureError):
+        floor(tone(29, 0.3)[:63], 29)
+    with pytest.raises(MeasureError):
+        floor(np.zeros(POINTS), 29)
+    with pytest.raises(MeasureError):
+        floor(tone(29, 0.3), 0)

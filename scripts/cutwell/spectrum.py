@@ -36,6 +36,28 @@ def sfdr(samples, signal_bin):
     return 20 * np.log10(spectrum[signal_bin] / spectrum[worst]), worst
 
 
+def harmonic_bins(points, signal_bin, harmonics=9):
+    """Bins on which the signal's harmonics 2 to harmonics land."""
+    return sorted({fold(order * signal_bin, points) for order in range(2, harmonics + 1)})
+
+
+def floor(samples, signal_bin, harmonics=9):
+    """The largest bin that holds neither DC, the signal nor a harmonic up to the given order, in dBc, and its bin."""
+    spectrum = amplitudes(samples)
+    if not 0 < signal_bin < spectrum.size - 1:
+        raise MeasureError(f"bin {signal_bin} is not a signal bin")
+    if spectrum[signal_bin] <= 0:
+        raise MeasureError("the record holds no signal")
+    excluded = {0, signal_bin, *harmonic_bins(2 * (spectrum.size - 1), signal_bin, harmonics)}
+    others = [index for index in range(spectrum.size) if index not in excluded]
+    if not others:
+        raise MeasureError("every bin holds the signal or a harmonic, so the record has no floor")
+    worst = max(others, key=lambda index: spectrum[index])
+    if spectrum[worst] <= 0:
+        raise MeasureError("the record has no floor at all, so it cannot be a simulation")
+    return 20 * np.log10(spectrum[worst] / spectrum[signal_bin]), worst
+
+
 def ripple_bins(points, signal_bin, ripple_bin, orders=(1, 3, 5)):
     """Bins on which the ripple's odd harmonics land, alone and mixed with the signal."""
     found = []
