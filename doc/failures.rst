@@ -39,6 +39,24 @@ First attempt at the stress over the run
 Second attempt at the stress over the run
   The first attempt's changes were kept, the NOR's NMOS were widened from 0.5 um to 2 um, and XMG was cut from 10 um to 4 um to slow the bottom plate's fall. The switch bench at ff_hot read 1.341 V and the stress bench at ff_hot 1.360 V, now set by the NOR's output overshooting vddclk during start-up and by l against vddclk, still 40 mV below vss at each ground edge. The change was not taken, for the same reasons, and circuit_stress stays open at 1.404 V (ff_hot) with these two attempts recorded.
 
+Layout
+------
+
+Buried layer beside a well tap
+  The first DRC run of the switch half (``signoff run`` of a scratch configuration with ``--only drc,lvs``) found four NBL.a errors. The kit's deck derives its own buried layer from NWell, shrunk by 1.5 um and grown by 0.5 um, and in the 3.6 um tall well of the row with XMU it left a sliver beside the ntap1's own buried layer. The taps now sit at mid-height in tall rows, and the next run found none.
+
+Contacts past the ends of gate bars
+  The same run found Cnt.g errors on Ms's gate bars, and the first run of the sampling network found eight more, because a 0.16 um contact is wider than a 0.13 um finger and the poly bar stopped at the outer gates. The bars and their Metal1 now run 0.1 um to 0.15 um past the outer fingers, and the next runs were clean.
+
+Small pads and wide via arrays
+  The same run found a Metal2 pad under the gate via below the 0.144 um2 minimum area (M2.d) and via arrays larger than 3 by 3 at the switch's in and a connections with too little space (V2.b1, V3.b1). The pad is now 0.4 um and the column pitch 0.48 um, and the next run was clean.
+
+Overlapping via stacks
+  The first DRC run of the sampling network found about 30 errors each of V2, V3 and V4 spacing and size, where two differently aligned via stacks on net an overlapped and merged into odd cut shapes. One stack now carries the net, with a plain Metal2 extension drawn on both sides to keep the mirror symmetry, and the next run was clean.
+
+Core bench without vdd
+  ``signoff sim signoff/th_core.toml core --corner tt,ff_hot`` stopped with a sign-off error, because the core bench drives no vdd (th_core has no vdd pin) while the corners set it. The row core_gain now gives that reason, and the same command runs at both corners.
+
 Clock generator
 ---------------
 
@@ -73,3 +91,14 @@ Idle use switch leakage on the whole circuit
   The first whole run of the function bench with its idle-current row read a mean of 1.025 nA at ff_hot against the 1 nA row (0.040 nA at tt; the clean-clone run of ``.ci/run`` at commit 554b7fd). The idle network's gate-side use switch (3 um by 0.5 um) leaks at 85 C while the other network holds the gate boosted over a full-scale sine. A longer switch lost the start-up race in the switch bench, so the size was kept.
   The mean depends on the window that it covers, because the idle switch's drain-to-source voltage is the input and the window of 2.5 us to 4.3 us spans 3.4 periods of the sine. The stress bench, which now holds this row as circuit_idle_current, averages over the last two whole periods of the input and reads 0.84 nA at ff_hot (``signoff sim signoff/cutwell.toml stress --corner ff_hot``), so the row is met with the same 3 um by 0.5 um switch.
 
+Supply steps of the vgs bench
+  The vgs bench stepped vdd alone, although the boost-network logic, the pull-down's cascode gate and every phase edge run on vddclk, and its first segment read VGS while VB was still starting. The bench now steps both supplies over five pairs that reach every end combination, waits 600 ns for VB first, and fails when VB drifts by more than 0.5 mV across one network's tracks in a pair. ``signoff sim signoff/cutwell.toml vgs --corner tt`` then read a vddclk term of 2.28 mV beside a vdd term of 0.35 mV.
+
+Bias at start-up
+  In the function bench at tt, ibias sat at 0.675 V in the initial solution while vdd was 0 V, because the ideal 5 uA source flowed from t = 0, so startup_us left out the bias's own rise. The bias now ramps with vdd, and the function bench at tt reads startup_us of 1.14 us where the old bias gave 0.89 us.
+
+Conventional switch's logic on the rippled supply
+  The conventional switch's drivers, hold-off NOR and pull-down cascode ran on vdd, whose 1 ohm feed the VB generator shares, so the ripple margin mixed driver-edge modulation with the recharge path. That logic now runs on vddclk and only XMT recharges from vdd. The ripple bench on the schematic core then read margins of 37.1 dB, 43.3 dB and 31.3 dB at tt, ss_cold and ff_hot, against 35.5 dB, 41.9 dB and 29.8 dB before, with the conventional spur unchanged.
+
+Pedestal sigma, extracted against schematic
+  With 30 fixed-seed samples at tt, the core-level pedestal bench read a sigma of 0.0374 mV on the extracted core and 0.160 mV on the schematic core (``signoff sim signoff/cutwell.toml pedestal --corner tt``, with and without ``--schematic``). The extraction splits Ms and Mb into single fingers of the same total width, and each finger draws its own threshold shift with the sigma expected for its size. cap_cmim mismatch is far too small to account for the difference. The device that sets it is not identified yet. Both views meet the 1 mV row, and the schematic core bench agrees with the whole-circuit bench (ratio 0.93).
