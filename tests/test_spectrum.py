@@ -49,16 +49,17 @@ def test_sfdr_counts_the_nyquist_bin():
     assert sfdr(record, 29)[1] == 32
 
 
-def test_sfdr_refuses_garbled_records():
-    print("a short, odd or empty record fails")
+@pytest.mark.parametrize("measure", [sfdr, floor], ids=["sfdr", "floor"])
+def test_spectrum_figures_refuse_garbled_records(measure):
+    print(f"{measure.__name__}: a short, odd or signal-free record, or a DC input bin, fails")
     with pytest.raises(MeasureError):
-        sfdr(np.zeros(5), 2)
+        measure(np.zeros(5), 2)
     with pytest.raises(MeasureError):
-        sfdr(tone(29, 0.3)[:63], 29)
+        measure(tone(29, 0.3)[:63], 29)
     with pytest.raises(MeasureError):
-        sfdr(np.zeros(POINTS), 29)
+        measure(np.zeros(POINTS), 29)
     with pytest.raises(MeasureError):
-        sfdr(tone(29, 0.3), 0)
+        measure(tone(29, 0.3), 0)
 
 
 def test_plan_refused_where_a_product_hits_the_image():
@@ -148,15 +149,3 @@ def test_floor_counts_the_nyquist_bin():
     print("a bin at fs/2 is no harmonic of bin 29 and is not left out")
     record = tone(29, 0.3) + 3e-5 * (-1.0) ** np.arange(POINTS) + tone(27, 1e-5)
     assert floor(record, 29)[1] == 32
-
-
-def test_floor_refuses_garbled_records():
-    print("a short, odd or signal-free record fails")
-    with pytest.raises(MeasureError):
-        floor(np.zeros(5), 2)
-    with pytest.raises(MeasureError):
-        floor(tone(29, 0.3)[:63], 29)
-    with pytest.raises(MeasureError):
-        floor(np.zeros(POINTS), 29)
-    with pytest.raises(MeasureError):
-        floor(tone(29, 0.3), 0)
