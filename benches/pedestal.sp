@@ -11,10 +11,16 @@
 Vddclk vddclk_source 0 {vddclk}
 Rddclk vddclk_source vddclk 1
 
-* VB from a 0.78 V source
-Vvb vb_source 0 0.78
-Rvb vb_source vb 100
-XCvb vb 0 cap_cmim w=115.5u l=115.5u   ; 20 pF
+* VB from its generator, settled in the operating point
+* The deck holds no latch, so the operating point converges and VB needs no start-up time.
+Vdd vdd_source 0 {vdd}
+Rdd vdd_source vdd 1
+Vref vref_source 0 0.27
+Rref vref_source vref 1k
+Ibias vdd ibias 5u
+Ven en_source 0 {vddclk}
+Ren en_source vb_en 50
+Xvb vref ibias vb vb_en vdd 0 vb_generator
 
 * vcm
 Vcm vcm_source 0 0.3

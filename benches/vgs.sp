@@ -4,7 +4,8 @@
 .param vref_v=0.27 tstop=2230n
 
 * Track k starts when clk rises at 50 ns + k * 50 ns, and every supply or input change falls
-* 10 ns before a track starts, in the hold after the select toggle. VB starts over tracks 0 to 11.
+* 10 ns before a track starts, in the hold after the select toggle. VB starts over tracks 0 to 11,
+* at the corner's supplies up to track 4.
 * Five supply pairs (vdd, vddclk) of four tracks each follow: (1.20, 1.20) from track 12,
 * (1.08, 1.08) from 20, (1.08, 1.32) from 26, (1.32, 1.32) from 34 and (1.32, 1.08) from 40.
 * A vdd step is followed by four tracks in which VB settles, a vddclk step by two in which
@@ -12,9 +13,9 @@
 
 * supplies
 * The clock supply ramps from zero so that the operating point finds no undecided latch.
-Vdd vdd_source 0 pwl(0 1.2 840n 1.2 841n 1.08 1540n 1.08 1541n 1.32)
+Vdd vdd_source 0 pwl(0 {vdd} 240n {vdd} 241n 1.2 840n 1.2 841n 1.08 1540n 1.08 1541n 1.32)
 Rdd vdd_source vdd 1
-Vddclk vddclk_source 0 pwl(0 0 2n 1.2 840n 1.2 841n 1.08 1240n 1.08 1241n 1.32 1940n 1.32 1941n 1.08)
+Vddclk vddclk_source 0 pwl(0 0 2n {vddclk} 240n {vddclk} 241n 1.2 840n 1.2 841n 1.08 1240n 1.08 1241n 1.32 1940n 1.32 1941n 1.08)
 Rddclk vddclk_source vddclk 1
 
 * references and bias

@@ -102,3 +102,10 @@ Conventional switch's logic on the rippled supply
 
 Pedestal sigma, extracted against schematic
   With 30 fixed-seed samples at tt, the core-level pedestal bench read a sigma of 0.0374 mV on the extracted core and 0.160 mV on the schematic core (``signoff sim signoff/cutwell.toml pedestal --corner tt``, with and without ``--schematic``). The extraction splits Ms and Mb into single fingers of the same total width, and each finger draws its own threshold shift with the sigma expected for its size. cap_cmim mismatch is far too small to account for the difference. The device that sets it is not identified yet. Both views meet the 1 mV row, and the schematic core bench agrees with the whole-circuit bench (ratio 0.93).
+
+Benches that never used the corner's supply
+  The first clean-clone run of ``.ci/run`` with the repaired benches stopped vgs_spread and pedestal_sigma with a sign-off error, because neither deck used {vdd}. The vgs deck stepped both supplies through fixed values only, and the core-level pedestal deck took VB from a fixed source. VB now starts at the corner's supplies in the vgs deck before the steps, and the pedestal deck takes VB from the VB generator on {vdd}, which settles in the operating point because that deck holds no latch. A first try that held the corner's supplies until 200 ns before the first measured track failed the vgs bench's own drift guard at ss_cold (VB moved by 0.61 mV over network A's tracks), so the corner's supplies now end 400 ns before it.
+
+VGS spread at ss_cold with the clock supply low
+  With vddclk stepped as well, the vgs bench reads a spread of 38.7 mV at ss_cold against the 40 mV row, with a vddclk term of 21.5 mV and an input term of 28.8 mV (``signoff sim signoff/cutwell.toml vgs --corner ss_cold,ff_hot``), where tt reads 12.9 mV and ff_hot 23.4 mV. The likely cause is that the NMOS which pull the use switch's gate towards the bottom plate (XMPS, XMPH) are gated at vddclk levels, so at -40 C and 1.08 V their overdrive above a bottom plate near 0.725 V is small and the gate drive falls at the top of the input range. The row is met with 1.3 mV to spare, and no change has been tried yet.
+
