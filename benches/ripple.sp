@@ -92,7 +92,7 @@ XCw_p2b p2b 0 cparasitic c=15f
 XCw_vb vb 0 cparasitic c=20f
 XCw_vb_quiet vb_quiet 0 cparasitic c=20f
 
-.tran 0.2n {tstop}
+.tran 0.5n {tstop}
 .save v(outp) v(outn) v(outp_quiet) v(outn_quiet) v(outp_conv) v(outn_conv) v(outp_conv_quiet) v(outn_conv_quiet) v(vb) v(vb_quiet) v(p1e) v(p2)
 
 .control

@@ -109,3 +109,6 @@ Benches that never used the corner's supply
 VGS spread at ss_cold with the clock supply low
   With vddclk stepped as well, the vgs bench reads a spread of 38.7 mV at ss_cold against the 40 mV row, with a vddclk term of 21.5 mV and an input term of 28.8 mV (``signoff sim signoff/cutwell.toml vgs --corner ss_cold,ff_hot``), where tt reads 12.9 mV and ff_hot 23.4 mV. The likely cause is that the NMOS which pull the use switch's gate towards the bottom plate (XMPS, XMPH) are gated at vddclk levels, so at -40 C and 1.08 V their overdrive above a bottom plate near 0.725 V is small and the gate drive falls at the top of the input range. The row is met with 1.3 mV to spare, and no change has been tried yet.
 
+
+Ripple bench's largest step
+  The ripple bench cost about 22 core-minutes a corner in the clean-clone run of 9eba285, a third of CI's CPU time, with its largest timestep held at 0.2 ns. With the largest step at 0.5 ns, ``signoff sim signoff/cutwell.toml ripple --corner tt`` read spur_dbfs -114.09 dBFS, margin_db 35.13 dB, vb_ripple_mvpp 1.066 mV and floor_dbfs -140.4 dBFS, against -114.1 dBFS, 35.1 dB and 1.07 mV at 0.2 ns, in 15.1 CPU minutes. The bench now runs with the 0.5 ns step. The ripple edges (1 ns) and clock edges still set the step where they fall, because ngspice's truncation-error control shortens it there.
