@@ -2,12 +2,12 @@
 
 CORNER ?= tt
 CONFIG = signoff/cutwell.toml
-BENCHES = function sfdr ripple vgs pedestal stability clocks switch stress
+BENCHES = function sfdr ripple vgs pedestal stability clocks switch stress model
 PYTHON ?= python3
 # Python with the klayout module, for the layout and the LU.b measurement
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: sim test pytest lock deps layout lub $(BENCHES) ripple-reltol generated clean
+.PHONY: sim test pytest lock deps layout lub $(BENCHES) ripple-reltol model-speed generated clean
 
 # Install the Python packages that the scripts and tests import
 deps:
@@ -22,6 +22,10 @@ $(BENCHES):
 # Rerun the ripple bench with reltol cut tenfold; the spur must move by less than 0.5 dB
 ripple-reltol:
 	$(PYTHON) scripts/reltol_rerun.py --config $(CONFIG) --corner $(CORNER)
+
+# Time the model against the sfdr deck on the same 64-sample record at tt and print the ratio; CI does not run it
+model-speed: layout
+	$(PYTHON) scripts/model_speed.py
 
 # Run the whole-circuit pedestal bench, 30 fixed-seed samples at tt, two at a time; CI does not run it
 pedestal-whole:

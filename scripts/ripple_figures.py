@@ -27,6 +27,25 @@ def spur(table, rippled, quiet, arguments, products):
     return level, floor, common, instants
 
 
+def figures(path, points=64, signal_bin=29, ripple_bin=119):
+    """Print the transistor figures of a ripple run's table and return them, with the sampling instants."""
+    products = check_plan(points, signal_bin, ripple_bin)
+    print(f"ripple: product bins {sorted(products)}")
+    print(f"ripple: reading {path}")
+    table = read_table(path, ["held", "held_quiet", "held_conv", "held_conv_quiet", "v(vb)", "vb_q", "v(p1e)", "v(p2)"])
+    plan = argparse.Namespace(points=points, signal_bin=signal_bin)
+    level, floor, common, instants = spur(table, "held", "held_quiet", plan, products)
+    conventional, conventional_floor, _, _ = spur(table, "held_conv", "held_conv_quiet", plan, products)
+    window = (table["time"] >= instants[0]) & (table["time"] <= instants[-1])
+    difference = table["v(vb)"][window] - table["vb_q"][window]
+    values = {"spur_dbfs": level, "floor_dbfs": floor, "quiet_dbfs": common, "conv_spur_dbfs": conventional,
+              "conv_floor_dbfs": conventional_floor, "margin_db": conventional - level,
+              "vb_ripple_mvpp": 1e3 * (difference.max() - difference.min())}
+    for name, value in values.items():
+        figure(name, value)
+    return values, instants
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--table", default="ripple.txt")
@@ -34,22 +53,7 @@ def main():
     parser.add_argument("--signal-bin", type=int, default=29)
     parser.add_argument("--ripple-bin", type=int, default=119)
     arguments = parser.parse_args()
-    products = check_plan(arguments.points, arguments.signal_bin, arguments.ripple_bin)
-    print(f"ripple: product bins {sorted(products)}")
-    path = Path(os.environ.get("SIGNOFF_DIR", ".")) / arguments.table
-    print(f"ripple: reading {path}")
-    table = read_table(path, ["held", "held_quiet", "held_conv", "held_conv_quiet", "v(vb)", "vb_q", "v(p1e)", "v(p2)"])
-    level, floor, common, instants = spur(table, "held", "held_quiet", arguments, products)
-    conventional, conventional_floor, _, _ = spur(table, "held_conv", "held_conv_quiet", arguments, products)
-    window = (table["time"] >= instants[0]) & (table["time"] <= instants[-1])
-    difference = table["v(vb)"][window] - table["vb_q"][window]
-    figure("spur_dbfs", level)
-    figure("floor_dbfs", floor)
-    figure("quiet_dbfs", common)
-    figure("conv_spur_dbfs", conventional)
-    figure("conv_floor_dbfs", conventional_floor)
-    figure("margin_db", conventional - level)
-    figure("vb_ripple_mvpp", 1e3 * (difference.max() - difference.min()))
+    figures(Path(os.environ.get("SIGNOFF_DIR", ".")) / arguments.table, arguments.points, arguments.signal_bin, arguments.ripple_bin)
 
 
 if __name__ == "__main__":

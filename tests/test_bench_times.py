@@ -7,9 +7,10 @@ from bench_times import bench_minutes
 from cutwell import MeasureError
 
 
-def make_run(folder, start, end, post=None):
+def make_run(folder, start, end, post=None, command=False):
     folder.mkdir(parents=True)
-    for name, when in (("run.log.cmd", start), ("run.log", end), ("post.log", post)):
+    names = ("command.log.cmd", "command.log") if command else ("run.log.cmd", "run.log")
+    for name, when in ((names[0], start), (names[1], end), ("post.log", post)):
         if when is not None:
             (folder / name).write_text("")
             os.utime(folder / name, (when, when))
@@ -23,6 +24,19 @@ def test_minutes_are_summed_over_runs(tmp_path):
     found = bench_minutes(tmp_path)
     assert found["ripple"] == (2, pytest.approx(3.0))
     assert found["vgs"] == (1, pytest.approx(0.5))
+
+
+def test_command_benches_are_timed(tmp_path):
+    print("a command bench's run of 90 s counts as 1.5 minutes")
+    make_run(tmp_path / "ripple" / "tt", 1000, 1090, command=True)
+    assert bench_minutes(tmp_path)["ripple"] == (1, pytest.approx(1.5))
+
+
+def test_command_without_log_fails(tmp_path):
+    print("a command bench's run folder with no command.log is refused")
+    make_run(tmp_path / "model" / "tt", 1000, None, command=True)
+    with pytest.raises(MeasureError, match="no command.log"):
+        bench_minutes(tmp_path)
 
 
 def test_run_without_log_fails(tmp_path):

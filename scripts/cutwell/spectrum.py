@@ -120,3 +120,21 @@ def ripple_spur(rippled, quiet, signal_bin, products):
     if added[spur_bin] <= 0 or added[floor_bin] <= 0:
         raise MeasureError("the rippled and quiet records are equal, so the ripple never reached the circuit")
     return (20 * np.log10(added[spur_bin] / reference), spur_bin, 20 * np.log10(added[floor_bin] / reference), floor_bin)
+
+
+def sndr(samples, signal_bin):
+    """Signal to noise and distortion in dB: the signal bin's power over that of every other bin but DC."""
+    samples = np.asarray(samples, dtype=float)
+    points = samples.size
+    if points < 8 or points % 2:
+        raise MeasureError(f"a record of {points} samples is not an even, coherent record")
+    if not 0 < signal_bin < points // 2:
+        raise MeasureError(f"bin {signal_bin} is not a signal bin")
+    power = np.abs(np.fft.rfft(samples)) ** 2
+    power[1:-1] *= 2
+    rest = power.sum() - power[0] - power[signal_bin]
+    if power[signal_bin] <= 0:
+        raise MeasureError("the record holds no signal")
+    if rest <= 0:
+        raise MeasureError("the record holds nothing but the signal, so it cannot come from a simulation")
+    return 10 * np.log10(power[signal_bin] / rest)

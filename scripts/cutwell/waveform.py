@@ -7,8 +7,10 @@ import numpy as np
 from . import MeasureError
 
 
-def read_table(path, names):
-    """Columns of an ngspice wrdata file (wr_singlescale, wr_vecnames), by name."""
+def read_table(path, names, sweep=False):
+    """Columns of an ngspice wrdata file (wr_singlescale, wr_vecnames), by name.
+
+    A transient's first column is time, which must rise; a DC sweep's is v-sweep, returned as sweep."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such waveform file")
@@ -16,8 +18,9 @@ def read_table(path, names):
     if len(lines) < 3:
         raise MeasureError(f"{path}: too few lines for a waveform")
     header = [name.lower() for name in lines[0]]
-    if header[0] != "time":
-        raise MeasureError(f"{path}: the first column is {header[0]!r}, not time")
+    first = "v-sweep" if sweep else "time"
+    if header[0] != first:
+        raise MeasureError(f"{path}: the first column is {header[0]!r}, not {first}")
     rows = []
     for number, words in enumerate(lines[1:], start=2):
         if len(words) != len(header):
@@ -29,9 +32,9 @@ def read_table(path, names):
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: a value is not finite")
-    if np.any(np.diff(data[:, 0]) <= 0):
+    if not sweep and np.any(np.diff(data[:, 0]) <= 0):
         raise MeasureError(f"{path}: time does not increase")
-    columns = {"time": data[:, 0]}
+    columns = {"sweep" if sweep else "time": data[:, 0]}
     for name in names:
         if name.lower() not in header:
             raise MeasureError(f"{path}: no column {name}")
