@@ -61,7 +61,7 @@ Before design work the plan was checked by reading and hand arithmetic, with no 
      - With C_L = 250 fF the gain is lower than assumed and the hold short adds its own kT/C, which puts the SNR at 63.7 dB, below the 64 dB stretch row.
      - major for the stretch row
      - C_L = 0.5 pF, so g is about 0.65 and the noise about 190 uVrms. The noise is estimated from .noise in both phases and labelled so.
-     - the model's SNDR at tt (not built yet)
+     - model bench, sndr_db at tt (row sndr_model), an estimate from .noise in track and in hold: 67.2 dB
 
 Second review
 -------------
@@ -152,7 +152,7 @@ Review of the plan for the drawn core, the model and the logic
      - A model fed VB at the end of refresh reads about 7 dB above the transistors, and one fed VB's DC slope far below, because the refresh path passes about half of VB's 37 MHz ripple.
      - major
      - The model's ripple term is taken from a block run's capacitor voltage at the end of each refresh, rippled less quiet.
-     - model_agreement at every corner (the model is not built yet)
+     - ripple bench, model_error_db at every corner (row model_agreement), with v_r taken from the serving boost capacitor's voltage (gate less input in track) in a rippled and a quiet block run: 0.55 dB at tt, 0.65 dB at ss_cold and 0.84 dB at ff_hot
    * - P3
      - The extracted core, 90 pedestal samples, the model, the logic, its flow and three more faults would reach 220 to 280 core-minutes.
      - major

@@ -109,3 +109,18 @@ Benches that never used the corner's supply
 VGS spread at ss_cold with the clock supply low
   With vddclk stepped as well, the vgs bench reads a spread of 38.7 mV at ss_cold against the 40 mV row, with a vddclk term of 21.5 mV and an input term of 28.8 mV (``signoff sim signoff/cutwell.toml vgs --corner ss_cold,ff_hot``), where tt reads 12.9 mV and ff_hot 23.4 mV. The likely cause is that the NMOS which pull the use switch's gate towards the bottom plate (XMPS, XMPH) are gated at vddclk levels, so at -40 C and 1.08 V their overdrive above a bottom plate near 0.725 V is small and the gate drive falls at the top of the input range. The row is met with 1.3 mV to spare, and no change has been tried yet.
 
+
+Model
+-----
+
+Ripple run read its own start
+  The first refresh run of the model fitted v_r over every track from 90 ns to 640 ns and left 80 uV rms of residual against a fundamental of 161 uV (a 700 ns refresh deck at tt). The rippled supply's operating point sits at the square's low level, 50 mV below its mean, so the rippled VB generator settled from a 50 mV step that the quiet one never saw, and the ripple on VB builds up over about 300 ns. A 2 us run settled at a fundamental of 182.2 uV with 1 uV of residual after 700 ns. The quiet supply now steps to the mean with the ripple's first edge, the fit starts at 400 ns, and the runner fails when the residual exceeds 5 % of the fundamental. The ripple bench at tt then read 183.0 uV with 2.8 uV of residual.
+
+On-resistance fit near threshold
+  Fitting 1/Ron = beta (VGS - V_th(vin)) over the switch run's points within 50 mV of the working VGS left 7.3 % of residual at the lowest VGS and the highest input, where Ms nears threshold (switch block run at tt). The window is now 25 mV. The residual is then 1.6 %, and beta (0.1227 S/V) lies within 1 % of the local slope of 1/Ron at mid-scale (0.1216 S/V).
+
+Gate of the track noise run
+  With each gate driven through 1 Mohm, the operating point of the track noise run left the gate 0.21 V above its input instead of 0.69 V, because the boost network's devices on the floating gate outweighed the drive. Through 10 kohm the operating point failed with 'timestep too small'. Through a noiseless 1 kohm the gate sits 0.688 V above its input and the noise across each hold capacitor reads 60.2 uV, about kT/C of 1.14 pF. The runner now fails when a gate sits more than 20 mV from the VGS that the core run measured.
+
+Planted fault vb_well_on_vdd
+  The fault ties the n-well of the VB generator's sense device M1 to vdd instead of VB. On a patched copy the stability bench read dVB/dvdd of 14.2 % to 14.8 % at tt, ss_cold and ff_hot against the 2 % row, VB rose from 0.767 V to 0.829 V at tt, and the ripple on VB at 37 MHz grew from 0.51 mVpp to 5.6 mVpp. The model's block runs and the model, run alone on the patched copy at tt with the ripple bench's record, read a fundamental of v_r of 1588 uV and a model spur of -100.8 dBFS, against 183.0 uV and -114.6 dBFS without the fault. The ripple bench on the patched copy read a transistor spur of -99.7 dBFS but stopped there, because its floor (-107.9 dBFS) was not 10 dB below the spur.

@@ -5,7 +5,8 @@ import pytest
 from cutwell import MeasureError
 from cutwell.model import (fit_gate_drive, fit_on_resistance, fit_ripple, held_transfer, on_resistance, plate_time_constant,
                            pulses, ripple_amplitudes, ripple_at)
-from cutwell.parameters import CORE_LEVELS, FIRST_TRACK, PERIOD, STEP_INTO_TRACK, input_sources, measure_ripple
+from cutwell.parameters import (CORE_LEVELS, FIRST_TRACK, PERIOD, STEP_INTO_TRACK, hold_capacitance, input_sources, measure_ripple,
+                                measure_switch)
 from cutwell.spectrum import sndr
 
 RIPPLE = 119 / 64 * 20e6
@@ -220,3 +221,40 @@ def test_sndr_refuses():
         sndr(np.sin(2 * np.pi * 29 * index / 64), 0)
     with pytest.raises(MeasureError, match="no signal"):
         sndr(np.zeros(64), 29)
+
+
+def switch_table(beta=0.12, threshold=(0.47, 0.15, -0.05)):
+    drive, inputs = np.meshgrid(np.linspace(0.45, 1.0, 56), np.linspace(0.25, 0.75, 21))
+    drive, inputs = drive.ravel(), inputs.ravel()
+    resistance = on_resistance(beta, threshold, drive, inputs)
+    current = np.full(drive.size, 2e-4)
+    return {"sweep": inputs, "current": current, "vds": current * resistance, "vgs": drive, "vin": inputs}
+
+
+def test_switch_run_is_fitted_near_the_working_line():
+    print("the switch run's points near VGS = 0.70 V - 0.024 vin give back beta and V_th")
+    beta, threshold, error = measure_switch(switch_table(), 0.70, -0.024)
+    assert beta == pytest.approx(0.12, rel=1e-6)
+    assert threshold == pytest.approx([0.47, 0.15, -0.05], abs=1e-6)
+
+
+def test_switch_run_refuses_reversed_current_and_a_distant_line():
+    print("a current that flows the wrong way, or a working line outside the sweep, is refused")
+    table = switch_table()
+    table["current"] = -table["current"]
+    with pytest.raises(MeasureError, match="does not flow"):
+        measure_switch(table, 0.70, -0.024)
+    with pytest.raises(MeasureError, match="within"):
+        measure_switch(switch_table(), 1.5, 0.0)
+
+
+def test_hold_capacitance_from_time_constants():
+    print("time constants of Ron times 1 pF give 1 pF, and the spread shows a step that disagrees")
+    threshold = (0.47, 0.15, -0.05)
+    points = [(0.70, 0.5), (0.69, 0.72), (0.71, 0.28), (0.70, 0.51)]
+    constants = [(on_resistance(0.12, threshold, vgs, vin) * 1e-12, vgs, vin) for vgs, vin in points]
+    value, spread = hold_capacitance(constants, 0.12, threshold)
+    assert value == pytest.approx(1e-12, rel=1e-9)
+    assert spread < 1e-9
+    constants[0] = (2 * constants[0][0], *constants[0][1:])
+    assert hold_capacitance(constants, 0.12, threshold)[1] == pytest.approx(1.0, rel=1e-6)
