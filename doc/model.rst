@@ -126,4 +126,4 @@ The fitted line VGS = a_0 + a_in vin leaves up to 4.8 mV of residual. The gate d
 Speed
 -----
 
-``make model-speed`` runs the model bench and the sfdr bench at tt, then the model on the sfdr bench's 64-sample record, and prints the CPU time of each and their ratio. It is a benchmark and gates nothing. Its one run at tt read 435 s of CPU for the transistor deck and 0.22 s for the model, a ratio of 1968. On that record the model reads an SFDR of 95.6 dBc and the transistors 94.3 dBc, both on bin 23.
+``make model-speed`` runs the model bench and the sfdr bench at tt, then the model on the sfdr bench's 64-sample record, and prints the CPU time of each and their ratio. It is a benchmark and gates nothing. Its one run at tt read 435 s of CPU for the sfdr bench (the sign-off command, ngspice and the figure script together) and 0.22 s for the model run in vvp, a ratio of 1968. On that record the model reads an SFDR of 95.6 dBc and the transistors 94.3 dBc, both on bin 23.

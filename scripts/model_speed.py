@@ -48,7 +48,7 @@ def main():
     held, model = run_model(ROOT / "build/model_speed", "sfdr", parameters, stimulus, quiet_tracks(clock_tracks(FIRST_TRACK, LAST_TRACK)))
     value, worst = sfdr(held[-POINTS:], SIGNAL_BIN)
     print(f"speed: the model's SFDR on the same record is {value:.1f} dBc (worst bin {worst})")
-    print(f"speed: transistor deck {transistor:.1f} s of CPU, model {model:.3f} s of CPU")
+    print(f"speed: sfdr bench {transistor:.1f} s of CPU (sign-off command, ngspice and figure script), model {model:.3f} s of CPU in vvp")
     print(f"speed: the model is {transistor / model:.0f} times faster on the 64-sample record")
 
 
