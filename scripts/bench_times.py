@@ -6,18 +6,19 @@ from pathlib import Path
 
 from cutwell import MeasureError
 
-# Files that signoff writes in a run folder as the run ends
-LAST_FILES = ("run.log", "post.log")
+# Files that signoff writes in a run folder as a deck's run or a command bench's run ends
+LAST_FILES = {"run.log.cmd": ("run.log", "post.log"), "command.log.cmd": ("command.log",)}
 
 
 def run_seconds(folder):
     """Time from a run's command file to the last log that it wrote."""
-    command = folder / "run.log.cmd"
-    if not command.is_file():
-        raise MeasureError(f"{folder} has no run.log.cmd")
-    ends = [(folder / name).stat().st_mtime for name in LAST_FILES if (folder / name).is_file()]
+    commands = [name for name in LAST_FILES if (folder / name).is_file()]
+    if len(commands) != 1:
+        raise MeasureError(f"{folder} has {len(commands)} of run.log.cmd and command.log.cmd, not one")
+    command = folder / commands[0]
+    ends = [(folder / name).stat().st_mtime for name in LAST_FILES[commands[0]] if (folder / name).is_file()]
     if not ends:
-        raise MeasureError(f"{folder} has no run.log")
+        raise MeasureError(f"{folder} has no {LAST_FILES[commands[0]][0]}")
     seconds = max(ends) - command.stat().st_mtime
     if seconds < 0:
         raise MeasureError(f"{folder} ends before it starts")

@@ -25,6 +25,25 @@ def test_minutes_are_summed_over_runs(tmp_path):
     assert found["vgs"] == (1, pytest.approx(0.5))
 
 
+def test_command_bench_is_timed_by_its_own_log(tmp_path):
+    print("a command bench's run of 75 s, from command.log.cmd to command.log, makes 1.25 minutes")
+    folder = tmp_path / "flow" / "tt"
+    folder.mkdir(parents=True)
+    for name, when in (("command.log.cmd", 1000), ("command.log", 1075)):
+        (folder / name).write_text("")
+        os.utime(folder / name, (when, when))
+    assert bench_minutes(tmp_path)["flow"] == (1, pytest.approx(1.25))
+
+
+def test_run_without_command_file_fails(tmp_path):
+    print("a run folder with neither command file is refused")
+    folder = tmp_path / "logic" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("")
+    with pytest.raises(MeasureError, match="not one"):
+        bench_minutes(tmp_path)
+
+
 def test_run_without_log_fails(tmp_path):
     print("a run folder with no log is refused")
     make_run(tmp_path / "sfdr" / "tt", 1000, None)
