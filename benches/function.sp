@@ -18,13 +18,25 @@ Ibias vdd ibias pwl(0 0 100n 5u)
 Vcm vcm_source 0 pwl(0 0 100n 0.3)
 Rcm vcm_source vcm 50
 
-* clock and control, run high from the start
+* clock
 Vclk clk_source 0 pulse(0 {vddclk} 150n 200p 200p {0.5/20e6-200p} {1/20e6})
 Rclk clk_source clk 50
-Vrun run_source 0 pwl(0 0 100n {vddclk})
-Rrun run_source run 50
-Ven en_source 0 pwl(0 0 100n {vddclk})
-Ren en_source vb_en 50
+
+* sequencer reset and enable, both rising once the supplies are up
+Vreset reset 0 pwl(0 0 100n 0 100.2n {vddclk})
+Ven en 0 pwl(0 0 110n 0 110.2n {vddclk})
+
+* start-up sequencer cutwell_seq in Icarus, clocked from cutwell's own clk
+* Each bridge input has one threshold. With two, an edge passes through x, which Verilog counts as
+* a second rising edge.
+.model logic_in adc_bridge(in_low={vddclk/2} in_high={vddclk/2})
+.model logic_out dac_bridge(out_low=0 out_high={vddclk} t_rise=200p t_fall=200p)
+.model sequencer d_cosim simulation="ivlng" sim_args=["cutwell_seq.vvp"]
+Acontrols [clk reset en] [clk_logic reset_logic en_logic] logic_in
+Asequencer [clk_logic reset_logic en_logic] [vb_en_logic run_logic ready_logic] sequencer
+Astatus [vb_en_logic run_logic ready_logic] [vb_en_out run_out ready] logic_out
+Rvb_en vb_en_out vb_en 50
+Rrun run_out run 50
 
 * differential input, 0.9 Vppd from 100 ohm
 Vinp inp_source 0 sin(0.5 0.225 {fin})
@@ -38,9 +50,15 @@ XCload_p outp 0 cap_cmim w=18.26u l=18.26u   ; 0.5 pF next-stage input
 XCload_n outn 0 cap_cmim w=18.26u l=18.26u
 
 .tran 1n {tstop}
-.save v(outp) v(outn) v(xdut.p1e) v(xdut.p2) v(xdut.vb) v(xdut.refb_a) v(xdut.refb_b) v(vdd) v(vddclk)
+.save v(outp) v(outn) v(xdut.p1e) v(xdut.p2) v(xdut.vb) v(xdut.refb_a) v(xdut.refb_b) v(vdd) v(vddclk) v(ready)
 
 .control
+* ngspice lowers trtol from 7 to 1 in any deck with an XSPICE device, which doubles this bench's
+* timepoints. Keep the default of the other benches.
+set xtrtol=7
+
+* build the sequencer from its source in the run folder before the first call of d_cosim
+shell iverilog -g2012 -o cutwell_seq.vvp $ROOT/rtl/cutwell_seq.sv $ROOT/tb/cutwell_seq_cosim.sv
 run
 set wr_singlescale
 set wr_vecnames
@@ -50,6 +68,6 @@ let p2 = v(xdut.p2)
 let vb = v(xdut.vb)
 let refb_a = v(xdut.refb_a)
 let refb_b = v(xdut.refb_b)
-wrdata function.txt held p1e p2 vb refb_a refb_b v(vdd) v(vddclk)
+wrdata function.txt held p1e p2 vb refb_a refb_b v(vdd) v(vddclk) v(ready)
 .endc
 .end

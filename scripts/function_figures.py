@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from cutwell import MeasureError
-from cutwell.held import held_samples, last
+from cutwell.held import following, held_samples
 from cutwell.sinefit import held_error
 from cutwell.waveform import crossings, figure, read_table, sample, settling_time
 
@@ -31,6 +31,14 @@ def startup(table, tolerance):
     return settling_time(ends, values, tolerance) - max(ready)
 
 
+def ready_rise(table):
+    """The first rise of the sequencer's ready through half of vddclk."""
+    rising = crossings(table["time"], table["v(ready)"], 0.5 * table["v(vddclk)"][-1], rising=True)
+    if not rising.size:
+        raise MeasureError("ready never rises")
+    return rising[0]
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--table", default="function.txt")
@@ -41,8 +49,10 @@ def main():
     arguments = parser.parse_args()
     path = Path(os.environ.get("SIGNOFF_DIR", ".")) / arguments.table
     print(f"function: reading {path}")
-    table = read_table(path, ["held", "p1e", "p2", "vb", "refb_a", "refb_b", "v(vdd)", "v(vddclk)"])
-    instants, held = last(*held_samples(table, "held", "p1e", "p2"), arguments.samples)
+    table = read_table(path, ["held", "p1e", "p2", "vb", "refb_a", "refb_b", "v(vdd)", "v(vddclk)", "v(ready)"])
+    ready = ready_rise(table)
+    print(f"function: ready rises at {ready * 1e6:.4f} us")
+    instants, held = following(*held_samples(table, "held", "p1e", "p2"), ready, arguments.samples)
     gain, error = held_error(instants, held, arguments.frequency, arguments.amplitude, arguments.full_scale)
     figure("gain", gain)
     figure("error_pct", error)

@@ -235,3 +235,53 @@ def test_sfdr_fails_on_a_garbled_table(tmp_path):
     code, _, output = run("sfdr_figures.py", tmp_path)
     assert code != 0
     assert "not numeric" in output
+
+
+def function_table(path, ready_cycle, cycles, spoiled):
+    """A function run with gain 0.65 whose held samples are spoiled by 20 mV wherever spoiled(cycle) holds."""
+    step = 0.5e-9
+    time = np.arange(0, cycles * PERIOD, step)
+    p1e, p2 = phases(time)
+    cycle = np.floor(time / PERIOD)
+    instant = cycle * PERIOD + 22e-9
+    held = -0.65 * 0.45 * np.sin(2 * np.pi * 1.875e6 * instant) + np.where(spoiled(cycle), 20e-3, 0.0)
+    select = (cycle + (time % PERIOD > 30e-9)) % 2
+    ramp = np.minimum(1.2, time / 100e-9 * 1.2)
+    ready = np.where(time > ready_cycle * PERIOD + 3e-9, 1.2, 0.0) if ready_cycle is not None else np.zeros_like(time)
+    write_table(path, {"time": time, "held": np.where(p2 > 0, held, 0.0), "p1e": p1e, "p2": p2,
+                       "vb": np.full_like(time, 0.78), "refb_a": 1.2 * select, "refb_b": 1.2 * (1 - select),
+                       "v(vdd)": ramp, "v(vddclk)": ramp, "v(ready)": ready})
+
+
+def test_function_counts_samples_from_ready(tmp_path):
+    print("the 32 samples after ready's rise are fitted, and spoiled ones before and after them are not")
+    function_table(tmp_path / "function.txt", 10, 50, lambda cycle: (cycle < 10) | (cycle > 42))
+    code, figures, output = run("function_figures.py", tmp_path, "--frequency", "1.875e6")
+    assert code == 0, output
+    assert figures["gain"] == pytest.approx(0.65, rel=1e-3)
+    assert figures["error_pct"] < 1e-3
+
+
+def test_function_reads_a_spoiled_sample_after_ready(tmp_path):
+    print("a sample spoiled by 20 mV just after ready reads about 20 mV / 0.65 / 0.9 V of error")
+    function_table(tmp_path / "function.txt", 10, 50, lambda cycle: cycle == 12)
+    code, figures, output = run("function_figures.py", tmp_path, "--frequency", "1.875e6")
+    assert code == 0, output
+    assert 2.0 < figures["error_pct"] < 3.6
+
+
+def test_function_fails_when_ready_never_rises(tmp_path):
+    print("a run in which ready never rises fails and prints no figure")
+    function_table(tmp_path / "function.txt", None, 50, lambda cycle: cycle < 0)
+    code, figures, output = run("function_figures.py", tmp_path, "--frequency", "1.875e6")
+    assert code != 0
+    assert figures == {}
+    assert "ready never rises" in output
+
+
+def test_function_fails_when_too_few_samples_follow_ready(tmp_path):
+    print("a run that ends 20 samples after ready fails")
+    function_table(tmp_path / "function.txt", 30, 50, lambda cycle: cycle < 0)
+    code, figures, _ = run("function_figures.py", tmp_path, "--frequency", "1.875e6")
+    assert code != 0
+    assert figures == {}

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from cutwell import MeasureError
-from cutwell.held import held_samples, last
+from cutwell.held import following, held_samples, last
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 from function_figures import startup  # noqa: E402
@@ -77,3 +77,18 @@ def test_startup_reads_vb_at_refresh_ends_only():
         return np.where((time > 1.5e-6) & (time < 1.6e-6), 0.75, 0.78)
 
     assert startup(clocked_table(60, dipping_late), 1e-3) > 1.4e-6
+
+
+def test_following_takes_the_samples_after_a_start():
+    print("the samples that follow a start time are the next ones, not the last ones")
+    instants, values = held_samples(clocked_table(12), "held", "p1e", "p2")
+    chosen, held = following(instants, values, 3.5 * PERIOD, 4)
+    assert chosen == pytest.approx(np.arange(4, 8) * PERIOD + 22e-9, abs=STEP)
+    assert held == pytest.approx(np.arange(4, 8) * 1e-3)
+
+
+def test_following_refuses_too_few_samples():
+    print("asking for more samples after the start than the run holds fails")
+    instants, values = held_samples(clocked_table(12), "held", "p1e", "p2")
+    with pytest.raises(MeasureError):
+        following(instants, values, 9.5 * PERIOD, 4)

@@ -32,3 +32,12 @@ def last(instants, values, count):
     if instants.size < count:
         raise MeasureError(f"the run holds {instants.size} held samples, not {count}")
     return instants[-count:], values[-count:]
+
+
+def following(instants, values, start, count):
+    """The first count samples taken after start, or MeasureError where the run holds fewer."""
+    later = np.nonzero(instants > start)[0]
+    if later.size < count:
+        raise MeasureError(f"the run holds {later.size} held samples after {start * 1e6:.3f} us, not {count}")
+    chosen = later[:count]
+    return instants[chosen], values[chosen]
