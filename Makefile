@@ -7,7 +7,7 @@ PYTHON ?= python3
 # Python with the klayout module, for the layout and the LU.b measurement
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: sim test pytest lock deps layout lub $(BENCHES) ripple-reltol generated clean
+.PHONY: sim test pytest lock deps layout lub $(BENCHES) logic flow ripple-reltol generated clean
 
 # Install the Python packages that the scripts and tests import
 deps:
@@ -18,6 +18,10 @@ sim: deps function
 
 $(BENCHES):
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# Run the sequencer's testbench and reset test, or take it through the OpenROAD flow into build/flow
+logic flow:
+	signoff sim $(CONFIG) $@
 
 # Rerun the ripple bench with reltol cut tenfold; the spur must move by less than 0.5 dB
 ripple-reltol:

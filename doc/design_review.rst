@@ -78,8 +78,8 @@ Second review
    * - S1
      - A start-up sequencer that raises run 48 cycles after vb_en leaves one network unrefreshed until run rises. The first toggle then joins a discharged 2 pF per half to VB, which dips by about 0.13 V, and ready follows only 200 ns later, so samples marked ready can have low gate drive. The startup row, taken with run high from the start, would not see it.
      - major
-     - The sequencer raises run together with vb_en and ready 48 cycles later, so the real sequence matches the start-up measurement with the refresh load present throughout. The clock generator also refreshes both networks while run is low.
-     - the sequencer's own bench (not built yet, listed in signoff/pending)
+     - The sequencer raises run together with vb_en, both from one register, and ready 48 cycles later, so the real sequence matches the start-up measurement with the refresh load present throughout. The clock generator also refreshes both networks while run is low.
+     - logic bench (row sequencer_bench): the testbench checks that run never differs from vb_en and that ready rises exactly 48 cycles after both; function bench, which runs cutwell_seq through d_cosim and counts its held samples from ready
 
 Review of the first circuit
 ---------------------------

@@ -109,3 +109,15 @@ Benches that never used the corner's supply
 VGS spread at ss_cold with the clock supply low
   With vddclk stepped as well, the vgs bench reads a spread of 38.7 mV at ss_cold against the 40 mV row, with a vddclk term of 21.5 mV and an input term of 28.8 mV (``signoff sim signoff/cutwell.toml vgs --corner ss_cold,ff_hot``), where tt reads 12.9 mV and ff_hot 23.4 mV. The likely cause is that the NMOS which pull the use switch's gate towards the bottom plate (XMPS, XMPH) are gated at vddclk levels, so at -40 C and 1.08 V their overdrive above a bottom plate near 0.725 V is small and the gate drive falls at the top of the input range. The row is met with 1.3 mV to spare, and no change has been tried yet.
 
+Start-up sequencer
+------------------
+
+Double clock edges through the bridge
+  In a first d_cosim deck of cutwell_seq alone, ready rose 42 clock cycles after vb_en, not 48, and vb_en rose one cycle early. A copy of the wrapper that printed every clock edge showed two rising edges 0.1 ns apart on some cycles. The adc_bridge had in_low = 0.4 V and in_high = 0.8 V, so each edge passed through x, and Verilog takes both 0 to x and x to 1 as rising edges. The bridge now has one threshold at half of vddclk, and the same deck read exactly 2400 ns from vb_en to ready.
+
+Floorplan too narrow for the power grid
+  The first run of the stock flow's make on flow/config.mk stopped in the power grid with PDN-0185, because a 45 um core has no room for the kit's TopMetal1 straps (40 um of strap at a 13.6 um offset). The core is now 60 um square, and the flow routes it with no violation.
+
+Function bench slowed by the bridges
+  With the sequencer in d_cosim, the function bench took 770 s of CPU at tt against 448 s for the deck of the previous commit (``signoff sim signoff/cutwell.toml function --corner tt``), and wrote 95,000 to 105,000 timepoints at ss_cold and ff_hot against 54,000. A deck that held nothing of the sequencer but one d_pulldown, tied to no analog node, took as many timepoints as the whole co-simulation, so the cost came from the mere presence of an XSPICE device. ngspice then lowers trtol from 7 to 1 and says so in the log ("Reducing trtol to 1 for xspice 'A' devices"). The deck now sets ``xtrtol=7``, which keeps the truncation-error control of every other bench, and a 0.6 us run of the co-simulation took 35.9 s of CPU against 36.6 s for the same deck with the sequencer's outputs from sources.
+
