@@ -127,3 +127,16 @@ Gate of the track noise run
 
 Planted fault vb_well_on_vdd
   The fault ties the n-well of the VB generator's sense device M1 to vdd instead of VB. On a patched copy the stability bench read dVB/dvdd of 14.2 % to 14.8 % at tt, ss_cold and ff_hot against the 2 % row, VB rose from 0.767 V to 0.829 V at tt, and the ripple on VB at 37 MHz grew from 0.51 mVpp to 5.6 mVpp. The model's block runs and the model, run alone on the patched copy at tt with the ripple bench's record, read a fundamental of v_r of 1588 uV and a model spur of -100.8 dBFS, against 183.0 uV and -114.6 dBFS without the fault. The ripple bench on the patched copy read a transistor spur of -99.7 dBFS but stopped there, because its floor (-107.9 dBFS) was not 10 dB below the spur.
+
+Start-up sequencer
+------------------
+
+Double clock edges through the bridge
+  In a first d_cosim deck of cutwell_seq alone, ready rose 42 clock cycles after vb_en, not 48, and vb_en rose one cycle early. A copy of the wrapper that printed every clock edge showed two rising edges 0.1 ns apart on some cycles. The adc_bridge had in_low = 0.4 V and in_high = 0.8 V, so each edge passed through x, and Verilog takes both 0 to x and x to 1 as rising edges. The bridge now has one threshold at half of vddclk, and the same deck read exactly 2400 ns from vb_en to ready.
+
+Floorplan too narrow for the power grid
+  The first run of the stock flow's make on flow/config.mk stopped in the power grid with PDN-0185, because a 45 um core has no room for the kit's TopMetal1 straps (40 um of strap at a 13.6 um offset). The core is now 60 um square, and the flow routes it with no violation.
+
+Function bench slowed by the bridges
+  With the sequencer in d_cosim, the function bench took 770 s of CPU at tt against 448 s for the deck of the previous commit (``signoff sim signoff/cutwell.toml function --corner tt``), and wrote 95,000 to 105,000 timepoints at ss_cold and ff_hot against 54,000. A deck that held nothing of the sequencer but one d_pulldown, tied to no analog node, took as many timepoints as the whole co-simulation, so the cost came from the mere presence of an XSPICE device. ngspice then lowers trtol from 7 to 1 and says so in the log ("Reducing trtol to 1 for xspice 'A' devices"). The deck now sets ``xtrtol=7``, which keeps the truncation-error control of every other bench, and a 0.6 us run of the co-simulation took 35.9 s of CPU against 36.6 s for the same deck with the sequencer's outputs from sources.
+

@@ -6,19 +6,19 @@ from pathlib import Path
 
 from cutwell import MeasureError
 
-# Files that signoff writes in a run folder as the run starts and ends, for a deck and for a command
-STARTS = {"run.log.cmd": ("run.log", "post.log"), "command.log.cmd": ("command.log",)}
+# Files that signoff writes in a run folder as a deck's run or a command bench's run ends
+LAST_FILES = {"run.log.cmd": ("run.log", "post.log"), "command.log.cmd": ("command.log",)}
 
 
 def run_seconds(folder):
     """Time from a run's command file to the last log that it wrote."""
-    commands = [name for name in STARTS if (folder / name).is_file()]
-    if not commands:
-        raise MeasureError(f"{folder} has no {' or '.join(STARTS)}")
+    commands = [name for name in LAST_FILES if (folder / name).is_file()]
+    if len(commands) != 1:
+        raise MeasureError(f"{folder} has {len(commands)} of run.log.cmd and command.log.cmd, not one")
     command = folder / commands[0]
-    ends = [(folder / name).stat().st_mtime for name in STARTS[commands[0]] if (folder / name).is_file()]
+    ends = [(folder / name).stat().st_mtime for name in LAST_FILES[commands[0]] if (folder / name).is_file()]
     if not ends:
-        raise MeasureError(f"{folder} has no {STARTS[commands[0]][0]}")
+        raise MeasureError(f"{folder} has no {LAST_FILES[commands[0]][0]}")
     seconds = max(ends) - command.stat().st_mtime
     if seconds < 0:
         raise MeasureError(f"{folder} ends before it starts")

@@ -39,6 +39,15 @@ def test_command_without_log_fails(tmp_path):
         bench_minutes(tmp_path)
 
 
+def test_run_without_command_file_fails(tmp_path):
+    print("a run folder with neither command file is refused")
+    folder = tmp_path / "logic" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("")
+    with pytest.raises(MeasureError, match="not one"):
+        bench_minutes(tmp_path)
+
+
 def test_run_without_log_fails(tmp_path):
     print("a run folder with no log is refused")
     make_run(tmp_path / "sfdr" / "tt", 1000, None)
