@@ -7,11 +7,11 @@ PYTHON ?= python3
 # Python with the klayout module, for the layout and the LU.b measurement
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: sim test pytest lock deps layout lub $(BENCHES) ripple-reltol generated clean
+.PHONY: sim test pytest lock deps layout lub $(BENCHES) ripple-reltol generated clean supply-ripple plots datasheet
 
 # Install the Python packages that the scripts and tests import
 deps:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest matplotlib
 
 # Run the function bench at one corner and print its figures
 sim: deps function
@@ -26,6 +26,20 @@ ripple-reltol:
 # Run the whole-circuit pedestal bench, 30 fixed-seed samples at tt, two at a time; CI does not run it
 pedestal-whole:
 	signoff sim config/pedestal_whole.toml pedestal --corner tt -j 2
+
+# Measure the ripple that each supply may carry, at tt, two simulations at a time; CI does not run it
+supply-ripple: layout
+	signoff sim config/supply_ripple.toml supply_ripple --corner tt -j 2 --out build/supply_ripple || \
+	  echo "signoff sim exits non-zero while any amplitude misses its row, so the figures decide"
+	$(PYTHON) scripts/supply_ripple.py --values build/supply_ripple/spec/values.csv
+
+# Draw the datasheet's plots from the tt runs of signoff sim, or from RUN, a spec folder such as build/signoff/cutwell/spec
+plots: deps
+	$(PYTHON) scripts/plots.py $(if $(RUN),--run $(RUN)) --supply-ripple build/supply_ripple/spec/values.csv
+
+# Write the datasheet's tables from its figures file
+datasheet:
+	$(PYTHON) scripts/datasheet_tables.py write
 
 # Run the sfdr, block and core benches once at the four crossing corners, two simulations at a time
 CROSSING_CORNERS = ss_cold_high,ff_hot_low,ss_bcs,ff_wcs

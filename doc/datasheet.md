@@ -1,0 +1,222 @@
+# Cutwell datasheet
+
+Cutwell is a differential bootstrapped track-and-hold on IHP SG13G2 for a 20 MS/s monitor ADC. It samples a 0.9 Vppd input near Nyquist with at least 66 dBc SFDR while its 1.2 V supply carries digital ripple. Each input switch is boosted by one of two 2 pF boost capacitors that take turns. While one sits across the switch's gate and source, the other is recharged to VB, which a flipped-voltage-follower generator makes from a reference and not from the supply. Ripple on vdd therefore reaches the gate drive only through the generator's rejection.
+
+The sampling is bottom-plate. The falling edge of p1e opens the output-side switches and is the sampling instant. In hold the two input-side plates are shorted, so the next stage sees outp - outn = -g (inp - inn) with g of about 0.65 for a load of 0.5 pF on each output. Full scale is 0.9 Vppd at the input, so dBc and dBFS are the same number for a full-scale input. You read the outputs at the end of the hold phase.
+
+## Block diagram
+
+```
+          vdd (ripple)        vddclk (quiet)           clk  run
+              |                    |                     |   |
+   vref --[ vb_generator ]--VB--+  +--[ clock_generator: non-overlap, toggle flip-flop ]
+   ibias -/ (folded PMOS FVF)   |        | p1e pd p2 use_a/b gnd_a/b refb_a/b
+                                v        v
+ inp -50R-+--[ bootstrap_switch P: Ms + boost networks A, B ]--ap--||C_H--+-- outp --||C_L
+          |                                                     |       [Mb to vcm]
+          |                                          [hold short ap-an]
+ inn -50R-+--[ bootstrap_switch N: Ms + boost networks A, B ]--an--||C_H--+-- outn --||C_L
+                                                                        [Mb to vcm]
+
+   en, reset_n, clk --[ cutwell_seq ]-- vb_en, run (to cutwell), ready (to the ADC)
+```
+
+th_core holds both switch halves and the sampling network and is the drawn block. The VB generator and the clock generator are schematics. cutwell_seq is a small synthesised block that starts the IP.
+
+## Pins
+
+The ports of cutwell:
+
+| pin | direction | range | description |
+|---|---|---|---|
+| inp, inn | input | common mode 0.50 V, 0.9 Vppd full scale (0.275 V to 0.725 V each) | differential input, from a 100 ohm differential source |
+| outp, outn | output | vcm +/- 0.15 V in hold | held output, each loaded by the next stage's 0.5 pF |
+| vcm | input | 0.30 V | bottom-plate reference, from a source of about 50 ohm |
+| vref | input | 0.27 V | reference of the VB generator, through 1 kohm, draws no DC current |
+| ibias | input | 5 uA | bias current sunk into the IP |
+| clk | input | 20 MHz, 50 % duty, vddclk levels | sample clock, high is track |
+| run | input | vddclk levels | low resets the toggle flip-flop and holds the switches in hold |
+| vb_en | input | vddclk levels | high turns the VB generator on |
+| vdd | supply | 1.08 V to 1.32 V | switch supply, feeds only the VB generator |
+| vddclk | supply | 1.08 V to 1.32 V | quiet clock supply of the clock generator and the boost-network logic |
+| vss | ground | | |
+
+The ports of the start-up sequencer cutwell_seq:
+
+| pin | direction | description |
+|---|---|---|
+| clk | input | the same 20 MHz clock as cutwell's clk |
+| reset_n | input | reset, active low |
+| en | input | high starts the IP, low stops it |
+| vb_en | output | to cutwell's vb_en |
+| run | output | to cutwell's run |
+| ready | output | high once the held samples are valid |
+
+## Starting and stopping
+
+You start the IP by raising en. cutwell_seq then raises vb_en and run together, so that both boost networks load VB from the moment it starts to rise, and raises ready 48 clk cycles later (2.4 us at 20 MHz). That delay is longer than the start-up time at every corner (see the tables below), so every sample that follows ready is valid. When en falls, cutwell_seq drops vb_en, run and ready at once. If you drive vb_en and run without the sequencer, raise them together. A late run joins an unrefreshed 2 pF boost capacitor in each half to VB at the first toggle, VB dips by about 0.13 V, and the start-up time in the tables no longer applies, because it is measured with run high from the start.
+
+## Operating conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| vdd | 1.08 | 1.20 | 1.32 | V |
+| vddclk | 1.08 | 1.20 | 1.32 | V |
+| junction temperature | -40 | 27 | 85 | C |
+| sample rate (clk) | | 20 | | MHz |
+| input common mode | | 0.50 | | V |
+| input swing | | | 0.9 | Vppd |
+| source impedance, differential | | 100 | | ohm |
+| vcm | | 0.30 | | V |
+| vref, through 1 kohm | | 0.27 | | V |
+| ibias | | 5 | | uA |
+| load on each output | | 0.5 | | pF |
+
+The ripple that each supply may carry is measured with square ripple at 37.19 MHz (bin 119 of a 64-point record at 20 MS/s) and a full-scale input on bin 29 at tt. The table gives the largest measured amplitude at which the largest ripple product at the hold node stays within the specification's ripple spur limit. Larger amplitudes between the measured points are not covered.
+
+<!-- table ripple_tolerance: generated by scripts/datasheet_tables.py from doc/datasheet_figures.csv -->
+| supply | largest ripple measured that holds the limit | limit | corner | view | run |
+|---|---|---|---|---|---|
+| vdd | not measured | <= -72 dBFS | tt |  |  |
+| vddclk | not measured | <= -72 dBFS | tt |  |  |
+<!-- end of table ripple_tolerance -->
+
+## Electrical characteristics
+
+The figures come from the three corners of the specification:
+
+| corner | MOS | vdd and vddclk | temperature | passives |
+|---|---|---|---|---|
+| tt | tt | 1.20 V | 27 C | typical |
+| ss_cold | ss | 1.08 V | -40 C | wcs |
+| ff_hot | ff | 1.32 V | 85 C | bcs |
+
+Min and max are taken over the three corners, and typ is the tt figure. A row judged over several loads or samples gives its worst value at each corner. A row set at tt alone shows only typ. The view "extracted core" means th_core as extracted from its layout (capacitance only) with the VB generator and the clock generator as schematics. "schematic" means schematics with the kit's junction areas and estimated wire loads. The run "CI 9eba285" is the clean-clone run of the project's CI at commit 9eba285, which ran every bench at every corner through `signoff run`.
+
+Signal path:
+
+<!-- table signal: generated by scripts/datasheet_tables.py from doc/datasheet_figures.csv -->
+| parameter | condition | limit | min | typ (tt) | max | unit | status | view | run |
+|---|---|---|---|---|---|---|---|---|---|
+| Gain, (outp - outn) / (inp - inn) | full-scale 1.875 MHz sine | >= 0.6 | 0.648 | 0.650 | 0.652 |  | met | extracted core | CI 9eba285 |
+| Largest held-sample error, input-referred | 32 samples, gain, offset and phase fitted | <= 0.5 | 0.0003 | 0.0003 | 0.0028 | % FS | met | extracted core | CI 9eba285 |
+| SFDR | 0.9 Vppd at 9.06 MHz (bin 29 of 64) | >= 66 | 85.4 | 94.3 | 94.3 | dBc | met | extracted core | CI 9eba285 |
+| SFDR, stretch | as above | >= 70, tt |  | 94.3 |  | dBc | stretch, met | extracted core | CI 9eba285 |
+| Largest bin that is no harmonic | as above, harmonics up to the 9th |  | -115.8 | -110.1 | -95.6 | dBc | for comparison | extracted core | CI 9eba285 |
+| Supply current, vdd and vddclk | 20 MS/s, full-scale input | <= 250, tt |  | 101.0 |  | uA | met | extracted core | CI 9eba285 |
+| Pedestal offset, sigma, input-referred | 30 fixed-seed mismatch samples, before trim | <= 1 | 0.0333 | 0.0356 | 0.0455 | mV | met | extracted core | CI 9eba285 |
+| Gain of th_core alone | 20 mV step, bench phases, VB at 0.78 V | >= 0.6 | 0.648 | 0.650 | 0.651 |  | met | extracted | CI 9eba285 |
+| Start-up time | supplies at 90 % to VB settled within 1 mV | <= 2 | 1.04 | 1.14 | 1.30 | us | met | extracted core | CI 9eba285 |
+<!-- end of table signal -->
+
+Supply ripple, 100 mVpp square ripple on vdd with 1 ns edges, beside a conventional bootstrapped switch of the same on-resistance and hold capacitance whose boost capacitor is recharged from vdd:
+
+<!-- table ripple: generated by scripts/datasheet_tables.py from doc/datasheet_figures.csv -->
+| parameter | condition | limit | min | typ (tt) | max | unit | status | view | run |
+|---|---|---|---|---|---|---|---|---|---|
+| Ripple spur at the hold node | 100 mVpp square ripple on vdd at 37.19 MHz | <= -72 | -114.1 | -114.1 | -113.2 | dBFS | met | extracted core | CI 9eba285 |
+| Ripple spur of the conventional switch | as above |  | -84.5 | -79.0 | -71.8 | dBFS | for comparison | extracted core | CI 9eba285 |
+| Ripple margin over the conventional switch | as above | >= 10 | 29.0 | 35.1 | 41.5 | dB | met | extracted core | CI 9eba285 |
+| VB ripple | as above | <= 2 | 1.05 | 1.07 | 1.14 | mV | met | extracted core | CI 9eba285 |
+| Model's ripple spur against the transistors' | as above | <= 3 |  |  |  | dB | no figure |  |  |
+<!-- end of table ripple -->
+
+Gate drive and VB:
+
+<!-- table gate: generated by scripts/datasheet_tables.py from doc/datasheet_figures.csv -->
+| parameter | condition | limit | min | typ (tt) | max | unit | status | view | run |
+|---|---|---|---|---|---|---|---|---|---|
+| Switch VGS spread in track | input and both supplies over their ranges | <= 40 | 20.6 | 20.6 | 38.7 | mV | met | extracted core | CI 9eba285 |
+| VGS spread, input term | 0.275 V to 0.725 V at fixed supplies |  | 17.2 | 17.2 | 28.8 | mV | for comparison | extracted core | CI 9eba285 |
+| VGS spread, vdd term | 1.08 V to 1.32 V |  | 1.0 | 1.0 | 2.0 | mV | for comparison | extracted core | CI 9eba285 |
+| VGS spread, vddclk term | 1.08 V to 1.32 V |  | 2.3 | 2.9 | 21.5 | mV | for comparison | extracted core | CI 9eba285 |
+| VB generator phase margin | worst of 0, 10 and 40 uA load | >= 55 | 68.5 | 70.0 | 71.6 | deg | met | schematic | CI 9eba285 |
+| dVB/dvdd at DC | vdd 1.0 V to 1.4 V, worst load | <= 2 | 0.20 | 0.21 | 0.32 | % | met | schematic | CI 9eba285 |
+<!-- end of table gate -->
+
+Clock phases:
+
+<!-- table clock: generated by scripts/datasheet_tables.py from doc/datasheet_figures.csv -->
+| parameter | condition | limit | min | typ (tt) | max | unit | status | view | run |
+|---|---|---|---|---|---|---|---|---|---|
+| Non-overlap of p1 and p2 | smaller of the two gaps | >= 0.5 | 2.07 | 3.41 | 6.55 | ns | met | schematic | CI 9eba285 |
+| p1e lead over p1, shortest |  | >= 0.3 | 0.44 | 0.51 | 0.64 | ns | met | schematic | CI 9eba285 |
+| p1e lead over p1, longest |  | <= 1 | 0.48 | 0.57 | 0.72 | ns | met | schematic | CI 9eba285 |
+| Refresh to use margin | least gap between a network's refresh and use edges | >= 1 | 3.22 | 5.13 | 9.70 | ns | met | schematic | CI 9eba285 |
+<!-- end of table clock -->
+
+Device stress and leakage in the boost networks (Ms's gate to bulk and NMOS junctions to the substrate aside):
+
+<!-- table stress: generated by scripts/datasheet_tables.py from doc/datasheet_figures.csv -->
+| parameter | condition | limit | min | typ (tt) | max | unit | status | view | run |
+|---|---|---|---|---|---|---|---|---|---|
+| Largest voltage across a boost-network device | whole circuit, start-up and run | <= 1.32 | 1.274 | 1.274 | 1.404 | V | missed at ff_hot | schematic | CI 9eba285 |
+| Largest voltage across a boost-network device | switch bench | <= 1.32 | 1.249 | 1.249 | 1.360 | V | missed at ff_hot | schematic | CI 9eba285 |
+| Idle use switch current | whole circuit, mean over two input periods | <= 1 | 5.2e-05 | 0.0137 | 0.8420 | nA | met | schematic | CI 9eba285 |
+| Idle use switch current | switch bench, 0.725 V input | <= 1 | 1.2e-05 | 0.0106 | 0.7710 | nA | met | schematic | CI 9eba285 |
+| On-resistance, conventional over Cutwell | 0.5 V input | 0.9 to 1.1, tt |  | 1.078 |  |  | met | schematic | CI 9eba285 |
+<!-- end of table stress -->
+
+Model:
+
+<!-- table model: generated by scripts/datasheet_tables.py from doc/datasheet_figures.csv -->
+| parameter | condition | limit | min | typ (tt) | max | unit | status | view | run |
+|---|---|---|---|---|---|---|---|---|---|
+| SNDR from the model, stretch | kT/C noise estimated from .noise | >= 64, tt |  |  |  | dB | no figure |  |  |
+<!-- end of table model -->
+
+### Noise
+
+The noise figure is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. The sampling kT/C noise referred to the input is about sqrt(2kT/(g C_H)), or 113 uVrms at 27 C. The hold short adds the kT/C noise of about 0.17 pF, or 155 uVrms, so the total is about 190 uVrms and the SNR for a full-scale sine is about 64.4 dB. These numbers are hand arithmetic from the design's noise budget. The estimate from .noise in track and in hold comes with the model, whose SNDR is the row above.
+
+## Supply ripple tolerance
+
+The tolerance above comes from a testbench of Cutwell alone (benches/supply_ripple.sp). It places two copies of the whole circuit in one deck, one on rippled supplies and one on quiet supplies, with identical inputs and a clock from one source through separate 50 ohm resistors. The ripple is a square wave with 1 ns edges on bin 119, on either vdd or vddclk, with its peak-to-peak amplitude as a parameter. The spur is read by the ripple bench's own figure code from the difference of the two copies' held samples, and the run fails when the numerical floor of that difference is not 10 dB below the spur. CI does not run it. You run it with:
+
+```
+make supply-ripple
+```
+
+which draws the core and runs `signoff sim config/supply_ripple.toml supply_ripple --corner tt -j 2 --out build/supply_ripple`, two simulations at a time, and then `python3 scripts/supply_ripple.py`, which prints the largest amplitude on each supply that holds the limit and fails when any planned amplitude gave no figure.
+
+<!-- table ripple_detail: generated by scripts/datasheet_tables.py from doc/datasheet_figures.csv -->
+| supply | ripple, mVpp | spur, dBFS | status | view | run |
+|---|---|---|---|---|---|
+| vdd | 100 |  | no figure |  |  |
+| vdd | 200 |  | no figure |  |  |
+| vdd | 400 |  | no figure |  |  |
+| vddclk | 10 |  | no figure |  |  |
+| vddclk | 30 |  | no figure |  |  |
+| vddclk | 100 |  | no figure |  |  |
+<!-- end of table ripple_detail -->
+
+## Plots
+
+The plots are drawn by `python3 scripts/plots.py` from the tt bench folders of one run.
+
+![Held spectrum near Nyquist](plots/sfdr_tt.png)
+
+![Ripple products of Cutwell and the conventional switch](plots/ripple_tt.png)
+
+![Switch VGS over the input](plots/vgs_tt.png)
+
+![VB at start-up](plots/startup_tt.png)
+
+![Ripple spur against the ripple on each supply](plots/supply_ripple_tt.png)
+
+![Drawn core](plots/th_core_layout.png)
+
+## Layout
+
+th_core is drawn from the kit's device cells and is symmetric about the differential axis. It measures 198.0 um by 104.4 um (20 671 um2), and its extraction in the run CI 9eba285 held 925.3 fF of wiring capacitance. The VB generator and the clock generator are not drawn yet, so the area of the whole IP is not known.
+
+## Unmet, skipped and out of reach
+
+These items were open at the run CI 9eba285. The project's pending list keeps each with its best figure.
+
+- circuit_stress misses at ff_hot, where a boost-network device of the whole circuit sees 1.404 V against 1.32 V. switch_stress, the same figure in the switch's own testbench, misses there too (1.360 V), and so it does at two crossing corners, slow transistors at 1.32 V and -40 C (1.380 V) and fast transistors with wcs passives (1.360 V). Three recorded attempts on the switch and two on the whole circuit did not meet them.
+- The real-number model was not built, so model_agreement and the SNDR stretch row had no figure.
+- cutwell_seq, its testbench and its flow were not built, so sequencer_bench, flow_setup, flow_hold and flow_violations had no figure. The start-up described above is the sequencer's intended behaviour.
+- The pedestal figure is read on the extracted core. The schematic core reads about four times higher (0.160 mV at tt against 0.0374 mV), and the device that sets the difference is not identified. Both meet the 1 mV limit.
+- The crossing corners (slow and cold at high supply, fast and hot at low supply, and the passives against the transistors) were run once outside CI and are not rows.
+- No row is recorded as out of reach.
