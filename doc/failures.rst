@@ -109,3 +109,9 @@ Benches that never used the corner's supply
 VGS spread at ss_cold with the clock supply low
   With vddclk stepped as well, the vgs bench reads a spread of 38.7 mV at ss_cold against the 40 mV row, with a vddclk term of 21.5 mV and an input term of 28.8 mV (``signoff sim signoff/cutwell.toml vgs --corner ss_cold,ff_hot``), where tt reads 12.9 mV and ff_hot 23.4 mV. The likely cause is that the NMOS which pull the use switch's gate towards the bottom plate (XMPS, XMPH) are gated at vddclk levels, so at -40 C and 1.08 V their overdrive above a bottom plate near 0.725 V is small and the gate drive falls at the top of the input range. The row is met with 1.3 mV to spare, and no change has been tried yet.
 
+
+Supply ripple
+-------------
+
+Ripple on the clock supply
+  ``make supply-ripple`` at commit b436c8a put square ripple at 37.19 MHz on vddclk alone and read spurs of -73.3 dBFS at 10 mVpp, -63.7 dBFS at 30 mVpp and -53.1 dBFS at 100 mVpp at tt, against -114.0 dBFS for 100 mVpp on vdd. The clock generator, the boost-network logic and the pull-down's cascode gate all run on vddclk, so its ripple reaches both the sampling instant and the gate drive, and the run does not separate the two. Nothing was changed. The datasheet limits vddclk to 10 mVpp of ripple near 37 MHz, the largest amplitude measured that holds -72 dBFS.
