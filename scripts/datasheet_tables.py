@@ -147,10 +147,11 @@ def collect(specs, rows, run):
             for corner in CORNERS:
                 for folder in run_folders(spec, bench, corner):
                     value = log_figures(folder, {name}).get(name)
-                    if value is not None:
-                        where = corner if folder.name == corner else f"{corner} {folder.name[len(corner) + 1:]}"
-                        records.append({"run": run, "figure": key, "where": where, "value": value, "unit": unit,
-                                        "view": view(spec, bench, corner)})
+                    if value is None:
+                        raise MeasureError(f"{folder} printed no {name}")
+                    where = corner if folder.name == corner else f"{corner} {folder.name[len(corner) + 1:]}"
+                    records.append({"run": run, "figure": key, "where": where, "value": value, "unit": unit,
+                                    "view": view(spec, bench, corner)})
     if not records:
         raise MeasureError("the spec folders hold no figure")
     return records
@@ -335,10 +336,9 @@ def main():
 
     records = read_figures(arguments.figures)
     blocks = render(records, rows)
-    text = arguments.datasheet.read_text() if arguments.datasheet.is_file() else None
-    if text is None:
+    if not arguments.datasheet.is_file():
         raise MeasureError(f"{arguments.datasheet}: no such datasheet")
-    arguments.datasheet.write_text(replace_blocks(text, blocks, arguments.figures.as_posix()))
+    arguments.datasheet.write_text(replace_blocks(arguments.datasheet.read_text(), blocks, arguments.figures.as_posix()))
     print(f"datasheet: wrote {len(blocks)} tables into {arguments.datasheet} from {len(records)} figures")
 
 

@@ -13,8 +13,8 @@ import numpy as np  # noqa: E402
 from cutwell import MeasureError  # noqa: E402
 from cutwell.held import held_samples, last  # noqa: E402
 from cutwell.spectrum import amplitudes, check_plan  # noqa: E402
-from cutwell.values import read_values, spec_rows  # noqa: E402
-from cutwell.waveform import read_table  # noqa: E402
+from cutwell.values import log_figures, read_values, spec_rows  # noqa: E402
+from cutwell.waveform import crossings, read_table  # noqa: E402
 from supply_ripple import tolerance  # noqa: E402
 from vgs_figures import COLUMNS as VGS_COLUMNS, mid_track_samples  # noqa: E402
 
@@ -122,9 +122,16 @@ def supply_ripple_plot(values, config, output):
 
 def startup_plot(folder, output):
     table = read_table(folder / "function.txt", ["vb", "v(vdd)", "v(vddclk)"])
+    startup = log_figures(folder, {"startup_us"}).get("startup_us")
+    if startup is None:
+        raise MeasureError(f"{folder}: the run printed no startup_us")
+
+    # Mark the settled VB from the later supply at 90 %, as the start-up figure counts it
+    supplies_up = max(crossings(table["time"], table[supply], 0.9 * table[supply][-1], rising=True)[0] for supply in ("v(vdd)", "v(vddclk)"))
     figure, axes = plt.subplots(figsize=(6, 3.2))
     axes.plot(1e6 * table["time"], table["v(vdd)"], label="vdd")
     axes.plot(1e6 * table["time"], table["vb"], label="VB")
+    axes.axvline(1e6 * supplies_up + startup, color="gray", linestyle="--", label=f"VB settled, {startup:.2f} us after the supplies")
     axes.set(xlabel="time, us", ylabel="V", title="Start-up with the refresh load present")
     finish(figure, axes, output)
 

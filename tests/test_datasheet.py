@@ -230,3 +230,11 @@ def test_model_plot_needs_a_whole_record(tmp_path):
     done = plot(tmp_path, "--ripple", str(tmp_path), "--model", str(tmp_path / "model.txt"), "--only", "model_ripple_tt.png")
     assert done.returncode != 0
     assert "not 64" in done.stderr
+
+
+def test_collect_fails_when_a_run_printed_no_extra(tmp_path, rows):
+    print("an sfdr run whose log lacks floor_dbc fails")
+    spec_folder(tmp_path / "spec", extracted=True)
+    (tmp_path / "spec" / "sfdr" / "tt" / "post.log").write_text("sfdr: reading sfdr.txt\nsfdr_dbc = 91.5\n")
+    with pytest.raises(MeasureError, match="floor_dbc"):
+        tables.collect([tmp_path / "spec"], rows, "run A")

@@ -194,7 +194,7 @@ The figures come from one run of `make supply-ripple` at commit b436c8a, whose s
 
 ## Plots
 
-The plots are drawn by `python3 scripts/plots.py` from the tt bench folders of one run.
+The plots are drawn by `make plots` from the tt runs of the sfdr, ripple, vgs and function benches, each made by `signoff sim signoff/cutwell.toml BENCH --corner tt` at commit 83c12ee, whose circuits, benches and figure scripts are those of commit 9eba285. Those runs read the same tt figures as the run CI 9eba285 (SFDR 94.3 dBc, VGS spread 20.6 mV, start-up 1.14 us). The supply ripple plot comes from the run of `make supply-ripple` above, and the layout plot is drawn by scripts/layout_plot.py from the core that `make layout` draws.
 
 ![Held spectrum near Nyquist](plots/sfdr_tt.png)
 
@@ -221,4 +221,5 @@ These items were open at the run CI 9eba285. The project's pending list keeps ea
 - cutwell_seq, its testbench and its flow were not built, so sequencer_bench, flow_setup, flow_hold and flow_violations had no figure. The start-up described above is the sequencer's intended behaviour.
 - The pedestal figure is read on the extracted core. The schematic core reads about four times higher (0.160 mV at tt against 0.0374 mV), and the device that sets the difference is not identified. Both meet the 1 mV limit.
 - The crossing corners (slow and cold at high supply, fast and hot at low supply, and the passives against the transistors) were run once outside CI and are not rows.
+- The supply ripple tolerance was measured at tt alone, and the plots are drawn from tt runs.
 - No row is recorded as out of reach.
