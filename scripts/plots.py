@@ -52,7 +52,7 @@ def added_spurs(rippled, quiet):
 def ripple_axes(title):
     figure, axes = plt.subplots(figsize=(6, 3.2))
     axes.axhline(spur_limit(), color="gray", linestyle="--", label=f"limit, {spur_limit():g} dBFS")
-    axes.set(xlabel="bin of 64 where a ripple product lands", ylabel="added by the ripple, dBFS", ylim=(-160, -60), title=title)
+    axes.set(xlabel="bin of 64 where a ripple product lands", ylabel="added by the ripple, dBFS", ylim=(-190, -60), title=title)
     return figure, axes
 
 

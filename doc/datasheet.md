@@ -194,7 +194,7 @@ The figures come from one run of `make supply-ripple` at commit b436c8a, whose s
 
 ## Plots
 
-The plots are drawn by `make plots` from the tt runs of the sfdr, ripple, vgs and function benches, each made by `signoff sim signoff/cutwell.toml BENCH --corner tt` at commit 83c12ee, whose circuits, benches and figure scripts are those of commit 9eba285. Those runs read the same tt figures as the run CI 9eba285 (SFDR 94.3 dBc, VGS spread 20.6 mV, start-up 1.14 us). The supply ripple plot comes from the run of `make supply-ripple` above, and the layout plot is drawn by scripts/layout_plot.py from the core that `make layout` draws.
+The plots are drawn by `make plots` from the tt runs of the sfdr, ripple, vgs and function benches, each made by `signoff sim signoff/cutwell.toml BENCH --corner tt` at commit 83c12ee, whose circuits, benches and figure scripts are those of commit 9eba285. Those runs read the same tt figures as the run CI 9eba285 (SFDR 94.3 dBc, ripple spur -114.1 dBFS against -79.0 dBFS for the conventional switch, VGS spread 20.6 mV, start-up 1.14 us). The supply ripple plot comes from the run of `make supply-ripple` above, and the layout plot is drawn by scripts/layout_plot.py from the core that `make layout` draws.
 
 ![Held spectrum near Nyquist](plots/sfdr_tt.png)
 
