@@ -140,3 +140,8 @@ Floorplan too narrow for the power grid
 Function bench slowed by the bridges
   With the sequencer in d_cosim, the function bench took 770 s of CPU at tt against 448 s for the deck of the previous commit (``signoff sim signoff/cutwell.toml function --corner tt``), and wrote 95,000 to 105,000 timepoints at ss_cold and ff_hot against 54,000. A deck that held nothing of the sequencer but one d_pulldown, tied to no analog node, took as many timepoints as the whole co-simulation, so the cost came from the mere presence of an XSPICE device. ngspice then lowers trtol from 7 to 1 and says so in the log ("Reducing trtol to 1 for xspice 'A' devices"). The deck now sets ``xtrtol=7``, which keeps the truncation-error control of every other bench, and a 0.6 us run of the co-simulation took 35.9 s of CPU against 36.6 s for the same deck with the sequencer's outputs from sources.
 
+Supply ripple
+-------------
+
+Ripple on the clock supply
+  ``make supply-ripple`` at commit b436c8a put square ripple at 37.19 MHz on vddclk alone and read spurs of -73.3 dBFS at 10 mVpp, -63.7 dBFS at 30 mVpp and -53.1 dBFS at 100 mVpp at tt, against -114.0 dBFS for 100 mVpp on vdd. The clock generator, the boost-network logic and the pull-down's cascode gate all run on vddclk, so its ripple reaches both the sampling instant and the gate drive, and the run does not separate the two. Nothing was changed. The datasheet limits vddclk to 10 mVpp of ripple near 37 MHz, the largest amplitude measured that holds -72 dBFS.
