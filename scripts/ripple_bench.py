@@ -64,6 +64,10 @@ def main():
                                          ripple_tracks(parameters, tracks, ripple_frequency))
     quiet, quiet_seconds = run_model(folder / "model", "quiet", parameters, stimulus, quiet_tracks(tracks))
     level, worst, floor, floor_bin = ripple_spur(rippled[positions], quiet[positions], arguments.signal_bin, products)
+
+    # keep the model's samples beside the transistors' for the plots
+    table = np.column_stack([instants, rippled[positions], quiet[positions]])
+    np.savetxt(folder / "model.txt", table, header="time held held_quiet", comments="")
     print(f"model: the ripple adds {level:.1f} dBFS on bin {worst}; floor {floor:.1f} dBFS on bin {floor_bin}")
     if floor > level - FLOOR_MARGIN_DB:
         raise MeasureError(f"the model's floor ({floor:.1f} dBFS) is not {FLOOR_MARGIN_DB} dB below its spur ({level:.1f} dBFS)")
