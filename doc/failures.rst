@@ -39,6 +39,30 @@ First attempt at the stress over the run
 Second attempt at the stress over the run
   The first attempt's changes were kept, the NOR's NMOS were widened from 0.5 um to 2 um, and XMG was cut from 10 um to 4 um to slow the bottom plate's fall. The switch bench at ff_hot read 1.341 V and the stress bench at ff_hot 1.360 V, now set by the NOR's output overshooting vddclk during start-up and by l against vddclk, still 40 mV below vss at each ground edge. The change was not taken, for the same reasons, and circuit_stress stays open at 1.404 V (ff_hot) with these two attempts recorded.
 
+Third attempt at the stress over the run
+  The third attempt left the drawn core alone and slowed two phase edges in the clock generator. The last stage of the gnd_a and gnd_b drivers got a 0.5 um PMOS in place of 8 um with two fingers, so XMG turns on gradually and the bottom plate falls more slowly. pd's stage before last got a 0.3 um PMOS in place of 2 um, and its last stage a 0.5 um NMOS in place of 4 um, so XMD2 turns off more slowly. Two first tries, with the gnd PMOS at 0.5 um and at 0.15 um, weakened only pd's last NMOS, to the same widths, and read 1.372 V and 1.368 V in copies of the stress deck at ff_hot. They kicked pd up to 1.361 V and 1.368 V as its input rose (1.346 V before), through the overlap of the 8 um PMOS, and the slower stage before it brought that peak down to 1.331 V.
+  ``signoff sim signoff/cutwell.toml stress --corner ff_hot`` read stress_v of 1.371 V, against 1.404 V from the same command before the change. Copies of both decks that wrote every pair's voltage showed where the dips went:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - node of network A
+       - lowest before
+       - lowest with the change
+     * - local boosted node l
+       - -85 mV
+       - -28 mV
+     * - hold-off NOR's output
+       - -70 mV
+       - -35 mV
+     * - switch gate
+       - -61 mV
+       - -51 mV
+
+  The row is now set by the switch gate against vddclk (XMD1) at the start of a track. While the gate floats between the fall of pd and the rise of use, XMD2's turn-off still pulls it down by about 21 mV, the turn-off of the next network's XMG by 5 mV, and the fall of p at the rise of use by another 24 mV. The likely path for the last is the capacitance of XMU and XMPA between p and the gate. Next come the NOR's inner PMOS node, which the fast rise of useb at the end of use kicks to 1.387 V (1.368 V against the NOR's output), and useb itself, which the rise of use kicks to 1.366 V. Neither moved with the change. Weakening the use drivers' last stage to 1.5 um and 3 um as well, in another copy, brought those two pairs to 1.358 V, but left the gate at 1.371 V and kicked use itself to 1.355 V.
+  At tt and ss_cold the stress bench read 1.280 V and 1.287 V, against 1.274 V and 1.287 V in the clean-clone run of 9eba285. The clocks bench met every row at tt, ss_cold and ff_hot with the figures of that run (refresh margin 5.13 ns, 9.70 ns and 3.22 ns), but at ff_hot the time from gnd's rise to pd's rise fell from 0.58 ns to 0.10 ns. The switch bench drives the phases from its own sources and read 1.360 V at ff_hot, as before.
+  The change was not taken, because it misses the row at ff_hot. There vddclk is itself 1.32 V, so any node that rings below vss against a device gated from vddclk, or above vddclk against one held at vss, exceeds the bound, and the dips that remain come from XMD2 and XMU in the drawn core and from the NOR's stack. circuit_stress stays open at 1.404 V (ff_hot) with three attempts recorded, whose best reached 1.360 V.
+
 Layout
 ------
 
