@@ -15,7 +15,7 @@ CONFIGS = ("signoff/cutwell.toml", "signoff/th_core.toml", "config/supply_ripple
 FIGURE_FIELDS = ["run", "figure", "where", "value", "unit", "view"]
 
 # Benches whose runs simulate no netlist of their own
-VIEW_OF_BENCH = {"model": "model"}
+VIEW_OF_BENCH = {"model": "model", "logic": "RTL", "flow": "routed"}
 
 # Figures printed beside the rows, by BENCH.FIGURE, with their unit and the direction in which they worsen
 EXTRAS = {
@@ -69,6 +69,12 @@ TABLES = {
     ],
     "model": [
         ("SNDR from the model, stretch", "kT/C noise estimated from .noise", "sndr_model", 1),
+    ],
+    "logic": [
+        ("Sequencer testbench failures", "self-checking testbench and Icarus reset test", "sequencer_bench", 0),
+        ("Setup slack of cutwell_seq", "routed, slow corner, 5 % derate", "flow_setup", 2),
+        ("Hold slack of cutwell_seq", "routed, fast corner, 5 % derate", "flow_hold", 2),
+        ("Routing and rule violations of cutwell_seq", "routed", "flow_violations", 0),
     ],
 }
 
