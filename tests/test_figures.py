@@ -1,10 +1,11 @@
 """Bench figure script tests"""
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
+
+from printed import run_printing
 
 SCRIPTS = Path(__file__).resolve().parents[1] / "scripts"
 PERIOD = 50e-9
@@ -19,14 +20,8 @@ def write_table(path, columns):
 
 
 def run(script, folder, *arguments):
-    done = subprocess.run([sys.executable, str(SCRIPTS / script), *arguments], capture_output=True, text=True,
-                          env={"SIGNOFF_DIR": str(folder), "PATH": "/usr/bin:/bin"})
-    figures = {}
-    for line in done.stdout.splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals:
-            figures[name] = float(value)
-    return done.returncode, figures, done.stdout + done.stderr
+    return run_printing([sys.executable, str(SCRIPTS / script), *arguments],
+                        env={"SIGNOFF_DIR": str(folder), "PATH": "/usr/bin:/bin"})
 
 
 def phases(time):

@@ -1,10 +1,11 @@
 """Flow report reading tests"""
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 import pytest
+
+from printed import run_printing
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "flow"
@@ -32,14 +33,7 @@ def edit(tmp_path, case, old, new):
 
 
 def run(folder):
-    done = subprocess.run([sys.executable, str(ROOT / "flow" / "run_flow.py"), "--work", str(folder), "--reports-only"],
-                          capture_output=True, text=True)
-    figures = {}
-    for line in done.stdout.splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals:
-            figures[name] = float(value)
-    return done.returncode, figures, done.stdout + done.stderr
+    return run_printing([sys.executable, str(ROOT / "flow" / "run_flow.py"), "--work", str(folder), "--reports-only"])
 
 
 def test_known_reports_read(tmp_path):

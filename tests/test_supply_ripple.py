@@ -1,10 +1,11 @@
 """Supply ripple tolerance tests"""
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
+
+from printed import run_printing
 
 from cutwell import MeasureError
 from cutwell.values import largest_within, read_values, split_where
@@ -37,14 +38,8 @@ def held_table(path, records, cycles=70):
 
 
 def run(script, folder, *arguments, cwd=None):
-    done = subprocess.run([sys.executable, str(SCRIPTS / script), *arguments], capture_output=True, text=True,
-                          cwd=cwd, env={"SIGNOFF_DIR": str(folder), "PATH": "/usr/bin:/bin"})
-    figures = {}
-    for line in done.stdout.splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals:
-            figures[name] = float(value)
-    return done.returncode, figures, done.stdout + done.stderr
+    return run_printing([sys.executable, str(SCRIPTS / script), *arguments],
+                        cwd=cwd, env={"SIGNOFF_DIR": str(folder), "PATH": "/usr/bin:/bin"})
 
 
 def ripple_records(spur_dbfs, floor_dbfs=-150.0, spur_bin=20):
