@@ -5,10 +5,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from printed import run_printing
-
 from cutwell import MeasureError
 from cutwell.values import largest_within, read_values, split_where
+from printed import run_printing
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPTS = ROOT / "scripts"
