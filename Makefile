@@ -43,7 +43,7 @@ supply-ripple: layout
 
 # Draw the datasheet's plots from the tt runs of signoff sim, or from RUN, a spec folder such as build/signoff/cutwell/spec
 plots: deps
-	$(PYTHON) scripts/plots.py $(if $(RUN),--run $(RUN)) --supply-ripple build/supply_ripple/spec/values.csv
+	$(PYTHON) scripts/plots.py $(if $(RUN),--run $(RUN) --model $(RUN)/ripple/tt/model.txt) --supply-ripple build/supply_ripple/spec/values.csv
 
 # Write the datasheet's tables from its figures file
 datasheet:

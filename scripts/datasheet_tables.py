@@ -17,9 +17,13 @@ FIGURE_FIELDS = ["run", "figure", "where", "value", "unit", "view"]
 # Benches whose runs simulate no netlist of their own
 VIEW_OF_BENCH = {"model": "model", "logic": "RTL", "flow": "routed"}
 
+# Figures that compare the model with the transistors of their bench
+MODEL_FIGURES = {"model_error_db", "model_spur_dbfs"}
+
 # Figures printed beside the rows, by BENCH.FIGURE, with their unit and the direction in which they worsen
 EXTRAS = {
     "ripple.conv_spur_dbfs": ("dBFS", "max"),
+    "ripple.model_spur_dbfs": ("dBFS", "max"),
     "sfdr.floor_dbc": ("dBc", "max"),
     "vgs.input_term_mv": ("mV", "max"),
     "vgs.supply_term_mv": ("mV", "max"),
@@ -44,7 +48,8 @@ TABLES = {
         ("Ripple spur of the conventional switch", "as above", "ripple.conv_spur_dbfs", 1),
         ("Ripple margin over the conventional switch", "as above", "ripple_margin", 1),
         ("VB ripple", "as above", "vb_ripple", 2),
-        ("Model's ripple spur against the transistors'", "as above", "model_agreement", 1),
+        ("Ripple spur from the model", "as above, noise off", "ripple.model_spur_dbfs", 1),
+        ("Model's ripple spur against the transistors'", "as above", "model_agreement", 2),
     ],
     "gate": [
         ("Switch VGS spread in track", "input and both supplies over their ranges", "vgs_spread", 1),
@@ -144,8 +149,10 @@ def collect(specs, rows, run):
         for record in read_values(spec / "values.csv"):
             if record["row"] not in rows:
                 raise MeasureError(f"{spec}: row {record['row']} is in no configuration")
-            bench = rows[record["row"]]["figure"].split(".")[0]
+            bench, name = rows[record["row"]]["figure"].split(".")
             shown = "extracted" if record["netlist"] == "layout" else view(spec, bench, record["corner"])
+            if name in MODEL_FIGURES:
+                shown = f"model against {shown}"
             records.append({"run": run, "figure": record["row"], "where": record["where"], "value": record["value"],
                             "unit": record["unit"], "view": shown})
         for key, (unit, _) in EXTRAS.items():
@@ -156,8 +163,10 @@ def collect(specs, rows, run):
                     if value is None:
                         raise MeasureError(f"{folder} printed no {name}")
                     where = corner if folder.name == corner else f"{corner} {folder.name[len(corner) + 1:]}"
-                    records.append({"run": run, "figure": key, "where": where, "value": value, "unit": unit,
-                                    "view": view(spec, bench, corner)})
+                    shown = view(spec, bench, corner)
+                    if name in MODEL_FIGURES:
+                        shown = f"model against {shown}"
+                    records.append({"run": run, "figure": key, "where": where, "value": value, "unit": unit, "view": shown})
     if not records:
         raise MeasureError("the spec folders hold no figure")
     return records

@@ -238,3 +238,13 @@ def test_collect_fails_when_a_run_printed_no_extra(tmp_path, rows):
     (tmp_path / "spec" / "sfdr" / "tt" / "post.log").write_text("sfdr: reading sfdr.txt\nsfdr_dbc = 91.5\n")
     with pytest.raises(MeasureError, match="floor_dbc"):
         tables.collect([tmp_path / "spec"], rows, "run A")
+
+
+def test_collect_reads_a_command_benchs_log(tmp_path, rows):
+    print("a command bench's figures are read from its command.log")
+    spec_folder(tmp_path / "spec", extracted=True)
+    run = tmp_path / "spec" / "sfdr" / "tt"
+    (run / "post.log").unlink()
+    (run / "command.log").write_text("sfdr: reading sfdr.txt\nfloor_dbc = -98.25\n")
+    found = {(item["figure"], item["where"]): item for item in tables.collect([tmp_path / "spec"], rows, "run A")}
+    assert found[("sfdr.floor_dbc", "tt")]["value"] == -98.25

@@ -54,9 +54,10 @@ def read_values(path):
 
 
 def log_figures(folder, names=None):
-    """Figures printed as 'name = number' in a run folder's run.log and post.log, the last of each name."""
+    """Figures printed as 'name = number' in a run folder's run.log and post.log, or a command bench's
+    command.log, the last of each name."""
     found = {}
-    for log in ("run.log", "post.log"):
+    for log in ("run.log", "post.log", "command.log"):
         path = Path(folder) / log
         if not path.is_file():
             continue

@@ -19,27 +19,32 @@ The technique is the switched-capacitor gate biasing of *Energy Saving Technique
 
 In track, Ms joins the input to the input-side plate of C_H (1 pF) while Mb holds the output plate at vcm. The falling edge of p1e opens Mb and is the sampling instant. In hold, the two input-side plates are shorted, so outp - outn = -g (vinp - vinn) with g of about 0.65 for the next stage's C_L of 0.5 pF. Full scale is 0.9 Vppd, so dBc and dBFS are the same number for a full-scale input.
 
+The start-up sequencer cutwell_seq (rtl/cutwell_seq.sv, synthesisable SystemVerilog) starts the IP. When en is asserted it raises vb_en and run together and raises ready 48 clk cycles later (2.4 us at 20 MHz). When en falls it drops all three at once. A real-number SystemVerilog model (model/cutwell_th.sv) takes its parameters from short block runs at each corner and is compared with the extracted transistors on the ripple spur. The datasheet for the ADC team is doc/datasheet.md.
+
 ## Results
 
 The core th_core (both switch halves and the sampling network) is drawn, and every bench that places it simulates its extraction (Magic, capacitance only). The VB generator, the clock generator and the conventional switch are schematics with the kit's junction areas and estimated wire loads. The view column says which netlist each figure comes from. A row that the specification sets on schematic transistors and that is now judged on the extracted core is at least as strict, because the extraction adds the drawn wiring to the same devices.
 
 | row | limit | tt | ss_cold | ff_hot | view |
 |---|---|---|---|---|---|
-| function_tt: error_pct | at most 0.5 % FS, tt | 0.0003 | | | extracted core in the whole circuit |
-| function: error_pct | at most 0.5 % FS | 0.0003 | 0.0010 | 0.0028 | extracted core in the whole circuit |
-| function_gain: gain | at least 0.6 | 0.650 | 0.652 | 0.648 | extracted core in the whole circuit |
-| startup: startup_us | at most 2 us | 1.14 | 1.30 | 1.04 | extracted core in the whole circuit |
+| function_tt: error_pct | at most 0.5 % FS, tt | 0.0003 | | | extracted core in the whole circuit, sequencer in d_cosim |
+| function: error_pct | at most 0.5 % FS | 0.0003 | 0.0009 | 0.0027 | extracted core in the whole circuit, sequencer in d_cosim |
+| function_gain: gain | at least 0.6 | 0.650 | 0.652 | 0.648 | extracted core in the whole circuit, sequencer in d_cosim |
+| startup: startup_us | at most 2 us | 1.34 | 1.50 | 1.19 | extracted core in the whole circuit, sequencer in d_cosim |
 | sfdr: sfdr_dbc | at least 66 dBc, extracted | 94.3 | 89.0 | 85.4 | extracted core |
 | sfdr_70 (stretch): sfdr_dbc | at least 70 dBc, tt | 94.3 | | | extracted core |
 | supply_current: supply_ua | at most 250 uA, tt | 101.0 | | | extracted core in the whole circuit |
 | ripple_spur: spur_dbfs | at most -72 dBFS, extracted | -114.1 | -113.2 | -113.5 | extracted core |
 | ripple_margin: margin_db | at least 10 dB | 35.1 | 41.5 | 29.0 | extracted core against the conventional schematic |
-| model_agreement: model_error_db | at most 3 dB | no model yet | | | |
+| model_agreement: model_error_db | at most 3 dB | 0.55 | 0.65 | 0.85 | model against the extracted core |
 | vgs_spread: spread_mv | at most 40 mV | 20.6 | 38.7 | 23.4 | extracted core |
 | pedestal_sigma: offset_mv, sigma of 30 | at most 1 mV | 0.0356 | 0.0333 | 0.0455 | extracted core, core-level bench |
 | vb_phase_margin: phase_margin_deg, worst of 0, 10, 40 uA | at least 55 deg | 70.0 | 71.6 | 68.5 | schematic |
-| sndr_model (stretch): sndr_db | at least 64 dB, tt | no model yet | | | |
-| sequencer_bench, flow_setup, flow_hold, flow_violations | | no logic yet | | | |
+| sndr_model (stretch): sndr_db, kT/C noise estimated | at least 64 dB, tt | 67.2 (estimate) | | | model |
+| sequencer_bench: failures | 0, once | 0 | | | RTL |
+| flow_setup: setup_slack_ns | at least 0, slow corner, 5 % derate | 38.87 | | | routed |
+| flow_hold: hold_slack_ns | at least 0, fast corner, 5 % derate | 0.10 | | | routed |
+| flow_violations: violations | 0 | 0 | | | routed |
 
 Rows of the project's own:
 
@@ -57,19 +62,19 @@ Rows of the project's own:
 | switch_idle_current: idle_na | at most 1 nA | 0.0106 | 0.00001 | 0.771 | schematic |
 | conventional_ron_match: ron_ratio | 0.9 to 1.1, tt | 1.078 | | | schematic |
 
-Every figure in these tables comes from one run of `.ci/run` on a clean clone of commit 9eba285, which ran `signoff run` on signoff/cutwell.toml (tt: 1.2 V, 27 C; ss_cold: ss, 1.08 V, -40 C, wcs passives; ff_hot: ff, 1.32 V, 85 C, bcs passives) and on signoff/th_core.toml. The first ended SIGNOFF OPEN with every failed item on the pending list, and the second SIGNOFF PASS. signoff's values.csv labels the cutwell rows "schematic" whenever any cell of a bench is a schematic, so the view column above names the extracted core where the bench places it. The pedestal row is the sigma of 30 fixed-seed mismatch samples at each corner.
+Every figure in these tables comes from one run of `.ci/run` on a clean clone of commit 999b522, which ran `signoff run` on signoff/cutwell.toml (tt: 1.2 V, 27 C; ss_cold: ss, 1.08 V, -40 C, wcs passives; ff_hot: ff, 1.32 V, 85 C, bcs passives) and on signoff/th_core.toml. The first ended SIGNOFF OPEN with every failed item on the pending list, and the second SIGNOFF PASS. signoff's values.csv labels the cutwell rows "schematic" whenever any cell of a bench is a schematic, so the view column above names the extracted core where the bench places it. The pedestal row is the sigma of 30 fixed-seed mismatch samples at each corner. The sequencer's rows run once, on the RTL and on the routed block.
 
-The drawn core measures 198.0 um by 104.4 um (20671 um2, th_core.area_um2), and the extraction adds 925.3 fF of wiring capacitance (th_core.wiring_fF), both from the same run. th_core passed DRC, LVS and extraction there.
+The drawn core measures 198.0 um by 104.4 um (20671 um2, th_core.area_um2), and the extraction adds 925.3 fF of wiring capacitance (th_core.wiring_fF), both from the same run.
 
 ![Layout of th_core](doc/plots/th_core_layout.png)
 
 ### Comparison with the conventional switch
 
-The conventional switch's own ripple spur is -79.0 dBFS at tt, -71.8 dBFS at ss_cold and -84.5 dBFS at ff_hot, and its VGS in track is 1.15 V at tt against Cutwell's 0.70 V. Its phase drivers, hold-off NOR and pull-down cascode run on vddclk, as Cutwell's do, so the two circuits differ only in where the boost capacitor recharges from. Before that change the conventional switch's logic ran on vdd, and the margin read 35.5 dB, 41.9 dB and 29.8 dB at tt, ss_cold and ff_hot (clean-clone run of 0a7e62d, schematic core). With the logic on vddclk it read 37.1 dB, 43.3 dB and 31.3 dB on the schematic core, and 35.1 dB, 41.5 dB and 29.0 dB on the extracted core in the run above.
+The conventional switch's own ripple spur is -79.0 dBFS at tt, -71.7 dBFS at ss_cold and -84.5 dBFS at ff_hot, and its VGS in track is 1.15 V at tt against Cutwell's 0.72 V (switch bench of the same run). Its phase drivers, hold-off NOR and pull-down cascode run on vddclk, as Cutwell's do, so the two circuits differ only in where the boost capacitor recharges from. Before that change the conventional switch's logic ran on vdd, and the margin read 35.5 dB, 41.9 dB and 29.8 dB at tt, ss_cold and ff_hot (clean-clone run of 0a7e62d, schematic core). With the logic on vddclk it read 37.1 dB, 43.3 dB and 31.3 dB on the schematic core, and 35.1 dB, 41.5 dB and 29.0 dB on the extracted core in the run above.
 
 ### SFDR against the simulator's floor
 
-The sfdr bench prints floor_dbc, the largest bin of the record that is no harmonic of the input up to the 9th. It read -110.1 dBc, -95.6 dBc and -115.8 dBc at tt, ss_cold and ff_hot, so the SFDR figure stands 15.8 dB, 6.6 dB and 30.4 dB above it. At ss_cold the worst spur is only 6.6 dB above the floor, so that figure is known to a few dB, and it clears the 66 dBc row by 23 dB.
+The sfdr bench prints floor_dbc, the largest bin of the record that is no harmonic of the input up to the 9th. It read -110.1 dBc, -95.6 dBc and -115.8 dBc at tt, ss_cold and ff_hot, so the worst spur stands 15.7 dB, 6.6 dB and 30.4 dB above it. At ss_cold the worst spur stands closest to the floor, so that figure is known only to a few dB, and it clears the 66 dBc row by more than 20 dB.
 
 ### Pedestal on the core and on the whole circuit
 
@@ -83,49 +88,70 @@ The pedestal bench runs th_core alone, with its phases and VB from bench sources
 
 The two benches draw different mismatch for the same seeds, so their agreement is judged by the 95 % band for two 30-sample sigmas, a ratio from 0.69 to 1.45. On the schematic core the ratio is 0.93, inside the band. The extracted core reads about four times lower. The extraction splits each multi-finger device into separate devices, each with its own mismatch draw, which averages part of the mismatch out, but this cause has not been confirmed by a run, and the difference stays open in doc/failures.rst.
 
+### Model
+
+The real-number model (model/cutwell_th.sv, described in doc/model.rst) runs in Icarus. Its input-side plates follow the input through (R_s + Ron) C_H with Ron = 1/(beta (VGS - V_th(vin))), its gate drive is VGS = a_0 + a_in vin + v_r(k), and its held sample takes a pedestal p_0 + p_1 vin and, when noise is on, seeded Gaussian kT/C terms. v_r(k) is the ripple that the serving network's boost capacitor holds, read from a block run's gate drive, rippled copy less quiet copy. Every parameter is measured by short block runs (model/*.sp) at the corner in hand on the netlists that the transistor benches simulate, with the core extracted, and nothing is typed in or shared between benches.
+
+The ripple bench is a command bench (scripts/ripple_bench.py). It runs the transistor deck benches/ripple.sp with the same figures as before, then the model's block runs and the model with noise off on the same stimulus and bin plan, and prints model_spur_dbfs and model_error_db, the magnitude of the difference between the model's spur and the transistors'. The model read -114.6 dBFS, -112.6 dBFS and -114.3 dBFS at tt, ss_cold and ff_hot in the run above.
+
+The model bench prints sndr_db over 2048 samples at tt with kT/C noise on. The noise is estimated from .noise across the hold capacitors in track and of the held output in hold, because ngspice has no periodic noise analysis and its devices are silent in transient, so the figure is an estimate and is labelled so wherever it appears. It read 67.2 dB (estimate) in the run above.
+
+`make model-speed` times the model against the sfdr deck on the same 64-sample record at tt, as a benchmark and not a timed test. Its one run, at commit 516c4f3, read 435 s of CPU for the sfdr bench (signoff and the figure script included) against 0.22 s for the model, 1968 times faster.
+
+### Start-up sequencer
+
+cutwell_seq is described in doc/sequencer.rst. The logic bench (scripts/logic_bench.py) runs its self-checking testbench, around a reference model in the bench, and its reset test in Icarus, which fails on any unknown output after reset, and prints the sum of their failures. The flow bench (flow/run_flow.py) takes it through the kit's stock OpenROAD-flow-scripts at the slow and fast corners with a 5 % derate, then the kit's KLayout DRC deck, and prints the worst setup and hold slack and the count of violations from the flow's own reports. The global density and coverage rules flagged on the 95 um block are listed and not counted, because they apply to a filled chip. The flow's own LVS is not run, because `make lvs` fails as installed.
+
+The function bench runs cutwell_seq through ngspice's d_cosim (Icarus), with one input vector and one output vector, and bridges with 200 ps edges into cutwell's vb_en and run through 50 ohm. Both supplies ramp from zero, reset is released at 100 ns and en rises at 110 ns, so the whole circuit and its logic start up together at every corner. The 32 held samples that the bench fits are the first 32 after ready rises. ngspice lowers trtol to 1 in any deck that holds an XSPICE device, which doubled that bench's timepoints, so the deck sets xtrtol = 7, the default of every other bench.
+
 ### Probes and the drawn core
 
-signoff renames a probe only on an instance of the drawn cell placed in the deck itself, and device probes do not survive extraction. th_core therefore brings out both switch gates (gate_p and gate_n), which the vgs bench reads. The stress and idle-current figures of the whole circuit moved from the function bench to the stress bench, which places the blocks of cutwell one by one from their schematics, so that every device of the P half stays reachable. Its rows are circuit_stress and circuit_idle_current, which replace function_stress and function_idle_current.
+signoff renames a probe only on an instance of the drawn cell placed in the deck itself, and device probes do not survive extraction. th_core therefore brings out both switch gates (gate_p and gate_n), which the vgs bench and the model's block runs read. The stress and idle-current figures of the whole circuit moved from the function bench to the stress bench, which places the blocks of cutwell one by one from their schematics, so that every device of the P half stays reachable. Its rows are circuit_stress and circuit_idle_current, which replace function_stress and function_idle_current.
 
 ### Rule checks of the project's own
 
 The specification asks for a script of the project's own for LU.b and for the space beside wide lines. The kit's deck implements LU.b as N+ active that does not touch the tie region grown by 20 um, so an N+ bar with one end 18 um and the other 25 um from the only tie passes there. scripts/lub_check.py measures the rule as stated: N+ active outside an n-well, less the substrate ties grown by 20 um, must be empty. It is tested on planted shapes (tests/test_lub.py) and `make lub` runs it on the drawn core in CI, where it found 53 N+ areas and 13 ties and passed.
 
-The wide-line spacing rules are implemented in the kit's deck as the specification states them (width by opening, run by projection), so no script of the project's own repeats them. These lines of the DRC log of th_core (build/signoff/th_core/drc/back.log, from `signoff run signoff/th_core.toml --only drc` on commit 46d9588, whose layout script is that of 9eba285) show that they ran:
+The wide-line spacing rules are implemented in the kit's deck as the specification states them (width by opening, run by projection), so no script of the project's own repeats them. These lines of the DRC log of th_core (build/signoff/th_core/drc/back.log, from the run above) show that they ran:
 
 ```
-2026-12-24 05:58:13 +0000: Memory Usage (405176K) : Executing rule M1.e
-2026-12-24 05:58:13 +0000: Memory Usage (405304K) : Executing rule M1.f
-2026-12-24 05:58:13 +0000: Memory Usage (405432K) : Executing rule M2.e
-2026-12-24 05:58:13 +0000: Memory Usage (405432K) : Executing rule M2.f
-2026-12-24 05:58:13 +0000: Memory Usage (405432K) : Executing rule M3.e
-2026-12-24 05:58:13 +0000: Memory Usage (405432K) : Executing rule M3.f
-2026-12-24 05:58:13 +0000: Memory Usage (405432K) : Executing rule M4.e
-2026-12-24 05:58:13 +0000: Memory Usage (405432K) : Executing rule M4.f
-2026-12-24 05:58:13 +0000: Memory Usage (405432K) : Executing rule M5.e
-2026-12-24 05:58:14 +0000: Memory Usage (405432K) : Executing rule M5.f
-2026-12-24 05:58:14 +0000: Memory Usage (405432K) : Executing rule TM2.bR
+2026-12-24 08:08:52 +0000: Memory Usage (405784K) : Executing rule M1.e
+2026-12-24 08:08:52 +0000: Memory Usage (405912K) : Executing rule M1.f
+2026-12-24 08:08:52 +0000: Memory Usage (406040K) : Executing rule M2.e
+2026-12-24 08:08:52 +0000: Memory Usage (406040K) : Executing rule M2.f
+2026-12-24 08:08:52 +0000: Memory Usage (406040K) : Executing rule M3.e
+2026-12-24 08:08:52 +0000: Memory Usage (406040K) : Executing rule M3.f
+2026-12-24 08:08:52 +0000: Memory Usage (406040K) : Executing rule M4.e
+2026-12-24 08:08:52 +0000: Memory Usage (406040K) : Executing rule M4.f
+2026-12-24 08:08:52 +0000: Memory Usage (406040K) : Executing rule M5.e
+2026-12-24 08:08:52 +0000: Memory Usage (406040K) : Executing rule M5.f
+2026-12-24 08:08:52 +0000: Memory Usage (406040K) : Executing rule TM2.bR
 ```
 
-The deck's density and antenna rules were not run.
+The deck's density and antenna rules were not run on th_core.
 
 ## CPU time
 
-CI's limit is 120 minutes, and a later machine may have only 2 cores, so the whole of `.ci/run` must stay under 200 core-minutes. `.ci/run` prints its wall and CPU time at the end, and `python3 scripts/bench_times.py build/signoff/*/spec` tables each bench's CPU time, summed over its runs. The clean-clone run of 9eba285 took 31 min 34 s of wall time and 180.8 core-minutes on 8 cores.
+CI's limit is 120 minutes, and a later machine may have only 2 cores, so the whole of `.ci/run` must stay under 200 core-minutes. `.ci/run` prints its wall and CPU time at the end, and `python3 scripts/bench_times.py build/signoff/*/spec` tables each bench's run time, summed over its runs (each run is one ngspice thread, or one OpenROAD thread, so its time is its CPU time). The clean-clone run of 999b522 took 21 min 23 s of wall time and 124.7 core-minutes on 8 cores, as `.ci/run` printed it.
 
-| bench | runs | CPU, core-minutes |
-|---|---|---|
-| function | 3 | 32.0 |
-| sfdr | 3 | 29.7 |
-| ripple | 3 | 66.1 |
-| vgs | 3 | 17.8 |
-| pedestal | 90 | 13.5 |
-| stress | 3 | 15.7 |
-| clocks | 3 | 2.9 |
-| stability | 9 | 0.1 |
-| switch | 3 | 0.4 |
-| core (th_core) | 3 | 1.8 |
-| total of the benches | | 179.9 |
+| configuration | bench | runs | run time, minutes |
+|---|---|---|---|
+| cutwell | function | 3 | 22.4 |
+| cutwell | sfdr | 3 | 21.2 |
+| cutwell | ripple (transistor deck, block runs and model) | 3 | 47.4 |
+| cutwell | model | 1 | 0.6 |
+| cutwell | vgs | 3 | 10.9 |
+| cutwell | pedestal | 90 | 8.7 |
+| cutwell | stress | 3 | 10.4 |
+| cutwell | clocks | 3 | 1.7 |
+| cutwell | stability | 9 | 0.1 |
+| cutwell | switch | 3 | 0.3 |
+| cutwell | logic | 1 | 0.0 |
+| cutwell | flow | 1 | 1.0 |
+| th_core | core | 3 | 0.9 |
+| | all benches | | 125.4 |
+
+The run times are read from each run folder's first and last files, so they include any wait for a free core, and their sum can exceed the CPU time that `.ci/run` prints. The clean-clone run of commit 9eba285, the first with the drawn core, took 180.8 core-minutes. The ripple deck's larger step (0.5 ns in place of 0.2 ns) saves about 7 core-minutes a corner. The benches whose decks changed little (sfdr, vgs, stress, pedestal) took about a third less time in this run than in that one, for a reason that was not identified, so the budget is planned from the larger figures.
 
 ## Set-up
 
@@ -136,18 +162,23 @@ make sim     # the function bench at tt, printing its figures
 make test    # the script tests, the lock, the layout, LU.b, then signoff run on every configuration in signoff/
 ```
 
-`make BENCH CORNER=ss_cold` runs one bench at one corner (BENCH is one of function, sfdr, ripple, vgs, pedestal, stability, clocks, switch and stress). `make layout` draws the core into build/gds/th_core.gds, and `make lub` measures LU.b on it. `.ci/run` installs what the tests use, runs `make test`, tables the bench times and prints signoff/pending.
+`make BENCH CORNER=ss_cold` runs one bench at one corner (BENCH is one of function, sfdr, ripple, vgs, pedestal, stability, clocks, switch, stress and model), and `make logic` and `make flow` run the sequencer's benches. `make layout` draws the core into build/gds/th_core.gds, and `make lub` measures LU.b on it. `.ci/run` installs what the tests use, runs `make test`, tables the bench times and prints signoff/pending.
 
 These targets run longer records outside CI, and their results are recorded:
-- `make ripple-reltol` reruns the ripple bench with reltol cut tenfold and fails when the spur moves by 0.5 dB or more. Its one run, at tt on commit 42874ad with the schematic core, read -114.51 dBFS at reltol = 1e-4 and -114.50 dBFS at 1e-5, a move of 0.010 dB. It has not been rerun on the extracted core.
+- `make ripple-reltol` reruns the ripple deck with reltol cut tenfold and fails when the spur moves by 0.5 dB or more. Its one run, at tt on commit 42874ad with the schematic core, read -114.51 dBFS at reltol = 1e-4 and -114.50 dBFS at 1e-5, a move of 0.010 dB. It has not been rerun on the extracted core or since the ripple bench became a command bench.
 - `make pedestal-whole` runs the whole-circuit pedestal bench at tt (results above).
 - `make crossings` runs the shortest benches of every block at four crossing corners (doc/crossings.rst, with its results).
+- `make model-speed` times the model against the transistors (results above).
+- `make supply-ripple` measures the ripple that vdd and vddclk may carry at tt, in six runs of about 133 CPU minutes. At commit b436c8a, vdd held the -72 dBFS limit up to 400 mVpp (the largest amplitude measured) and vddclk only up to 10 mVpp (doc/datasheet.md).
+- `make plots` redraws doc/plots from the tt runs of `signoff sim`, or from RUN, the spec folder of a whole run, and `make datasheet` writes the datasheet's tables from doc/datasheet_figures.csv, which `python3 scripts/datasheet_tables.py collect` fills from a run's folders.
 
-The project needs ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under $PDK_ROOT, KLayout with its Python module (klayout.db, in $PYTHON_EXE or installed by `.ci/run`), Python 3 with NumPy and pytest (matplotlib for the plots only), and `signoff`, the project's sign-off command. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+The project needs ngspice 45 with the kit's OSDI models and XSPICE's d_cosim, the IHP SG13G2 kit under $PDK_ROOT, Icarus Verilog (iverilog, vvp and the ivlng library that d_cosim loads), OpenROAD-flow-scripts in $FLOW_HOME with the ihp-sg13g2 platform, Yosys, KLayout with its Python module (klayout.db, in $PYTHON_EXE or installed by `.ci/run`), Python 3 with NumPy, pytest and matplotlib, and `signoff`, the project's sign-off command. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
-The plots in doc/plots/ are drawn by `python3 scripts/plots.py` from the tt bench folders of the run above (build/signoff/cutwell/spec/BENCH/tt, given with --sfdr, --ripple and --function) and by `python3 scripts/layout_plot.py` from build/gds/th_core.gds.
+The plots in doc/plots/ are drawn by `python3 scripts/plots.py --run SPEC --model SPEC/ripple/tt/model.txt`, where SPEC is build/signoff/cutwell/spec of the run above and model.txt is the model's record that its ripple run wrote, and by `python3 scripts/layout_plot.py` from build/gds/th_core.gds. The supply ripple plot comes from `make supply-ripple` (doc/datasheet.md). `make plots RUN=SPEC` draws all of them.
 
 ![Ripple products](doc/plots/ripple_tt.png)
+
+![Model against transistors](doc/plots/model_ripple_tt.png)
 
 ## Layout of the repository
 
@@ -155,39 +186,52 @@ The plots in doc/plots/ are drawn by `python3 scripts/plots.py` from the tt benc
 |---|---|
 | circuits/ | one block a file: bootstrap_switch, vb_generator, clock_generator, sampling_network, conventional_switch, and the levels th_core and cutwell |
 | layout/ | th_core.py, which places the kit's PCells one at a time and draws every wire, and bootstrap_switch.py, the switch half that it places twice |
+| rtl/, tb/, flow/ | the sequencer cutwell_seq, its testbenches and d_cosim wrapper, and its OpenROAD flow script with its configuration and constraints |
+| model/ | the real-number model, its testbench and the decks of its block runs |
 | benches/ | ngspice decks, one a bench; switch.sp and stress.sp are generated by scripts/switch_bench.py (`make generated`) |
-| scripts/ | the measurement code (package cutwell: spectra, spurs, sine fit, held samples, settling), the figure scripts that the benches call, the LU.b script and the plot scripts |
+| scripts/ | the measurement code (package cutwell: spectra, spurs, sine fit, held samples, settling, the model's runner), the figure and command scripts that the benches call, the LU.b script, the datasheet's table generator and the plot scripts |
 | tests/ | script tests (pytest), their inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | cutwell.toml, th_core.toml, the locked limits cutwell.limits.toml, and the open items in pending |
-| config/ | configurations that CI does not run: the crossing corners and the whole-circuit pedestal |
-| doc/ | design_review.rst, failures.rst, crossings.rst and the plots |
+| config/ | configurations that CI does not run: the crossing corners, the whole-circuit pedestal and the supply ripple |
+| doc/ | datasheet.md and its figures, model.rst, sequencer.rst, design_review.rst, failures.rst, crossings.rst and the plots |
 
 ## Benches
 
 | bench | what it does | figures |
 |---|---|---|
-| function | supplies and bias ramp from zero with run high, a full-scale 1.875 MHz sine, 32 held samples after start-up fitted with gain, offset and phase free | error_pct, gain, startup_us |
+| function | supplies and bias ramp from zero, cutwell_seq in d_cosim raises vb_en and run, a full-scale 1.875 MHz sine, the 32 held samples after ready fitted with gain, offset and phase free | error_pct, gain, startup_us |
 | sfdr | a full-scale sine on bin 29 of 64 (9.06 MHz), 64 held samples | sfdr_dbc, floor_dbc, worst_bin, image_dbc (the bin of fs/2 - fin), supply_ua |
-| ripple | Cutwell and the conventional switch from one clock generator, each with a copy on a quiet vdd, 100 mVpp square ripple with 1 ns edges on bin 119 (37.19 MHz) | spur_dbfs, floor_dbfs, quiet_dbfs, conv_spur_dbfs, margin_db, vb_ripple_mvpp |
+| ripple (command) | Cutwell and the conventional switch from one clock generator, each with a copy on a quiet vdd, 100 mVpp square ripple with 1 ns edges on bin 119 (37.19 MHz); then the model's block runs and the model on the same stimulus | spur_dbfs, floor_dbfs, quiet_dbfs, conv_spur_dbfs, margin_db, vb_ripple_mvpp, model_spur_dbfs, model_error_db |
+| model (command) | the model's block runs and .noise runs at tt, then the model with noise over 2048 samples | sndr_db (estimate) |
 | vgs | input ramped over its range at five pairs of vdd and vddclk (both at 1.20 V, both at 1.08 V, both at 1.32 V, and each at 1.08 V with the other at 1.32 V), VGS of both Ms in mid-track from the gate_p and gate_n ports | spread_mv, input_term_mv, supply_term_mv (vdd), vddclk_term_mv, spread_a_mv, spread_b_mv |
 | pedestal | th_core alone from bench phases, VB from its generator settled in the operating point, zero differential input, then a 20 mV step for the gain | offset_mv (input-referred), gain |
 | stability | the VB generator alone with the refresh load, Tian's method at M2's gate | phase_margin_deg, vb_v, dvb_dvdd_pct, psr37_db, psr111_db, psr185_db, idd_ua |
 | clocks | the clock generator with its loads | nonoverlap_ns, p1e_lead_min_ns, p1e_lead_max_ns, ref_margin_ns, iddclk_ua and the other margins |
 | switch | one bootstrap_switch and one conventional_switch from bench phases and a 0.78 V VB | ron_ohm, ron_conv_ohm, ron_ratio, stress_v, stress_bulk_v, idle_na |
 | stress | the blocks of cutwell placed one by one from their schematics, supplies ramped from zero, run high | stress_v and stress_bulk_v of the P half over start-up and run, idle_na, idle_peak_na |
+| logic (command, once) | the sequencer's self-checking testbench and reset test in Icarus | failures |
+| flow (command, once) | cutwell_seq through the stock OpenROAD flow and the kit's DRC deck | setup_slack_ns, hold_slack_ns, violations |
 | core (signoff/th_core.toml) | the extracted th_core alone from bench phases and a 0.78 V VB, a 20 mV step held by each network | gain, gain_a, gain_b, offset_mv |
 
-The ripple spur is read from the difference of each circuit and its quiet copy, which share every timestep. The difference holds what the ripple added and cancels what both copies share, which is mostly the sampling-instant error of the shared clock edges (quiet_dbfs, near -98 dBFS on every bin). floor_dbfs is the largest bin of the same difference where no ripple product lands, and the bench fails when it is not 10 dB below spur_dbfs. The spectrum script refuses a bin plan in which a ripple product lands on DC, fs/2, fs/2 - fin, fin or its neighbours, or a harmonic of the input up to the 7th.
+The ripple spur is read from the difference of each circuit and its quiet copy, which share every timestep. The difference holds what the ripple added and cancels what both copies share, which is mostly the sampling-instant error of the shared clock edges (quiet_dbfs, near -98 dBFS on every bin). floor_dbfs is the largest bin of the same difference where no ripple product lands, and the bench fails when it is not 10 dB below spur_dbfs. The spectrum script refuses a bin plan in which a ripple product lands on DC, fs/2, fs/2 - fin, fin or its neighbours, or a harmonic of the input up to the 7th. The ripple deck takes steps of up to 0.5 ns, which moved no figure at tt against 0.2 ns (doc/failures.rst).
 
 stress_v counts every pair of terminals of the switch half's devices, drain, gate, source and n-well. Pairs with the substrate of an NMOS (junctions and inverted channels, like Ms's gate to bulk) are printed apart as stress_bulk_v, about 1.43 V. In the stress bench, idle_na is the largest mean current of either idle network's gate-side use switch over the other network's track phases after start-up, and idle_peak_na is its largest value, which includes the switching edges.
 
-The planted faults are vb_lag_capacitor (a slip in the VB generator's compensation, caught by vb_phase_margin) and, in signoff/th_core.toml, open_drain_riser (a via missing from a drawn wire of the core, caught by LVS).
+The planted faults are applied by signoff to a copy, and each is caught by a row that passes without it:
+
+| fault | slip | caught by |
+|---|---|---|
+| vb_lag_capacitor | a slip in the VB generator's compensation | vb_phase_margin |
+| vb_well_on_vdd | the VB generator's sense device M1 with its n-well on vdd instead of VB, which also moves the model's spur from -114.6 dBFS to -100.8 dBFS at tt (doc/failures.rst) | vb_supply_slope |
+| ready_one_cycle_early | ready raised 47 cycles after vb_en instead of 48 | sequencer_bench |
+| open_drain_riser (signoff/th_core.toml) | a riser missing from the N half's drain wire of the drawn core | LVS of th_core |
 
 ## Unmet and skipped
 
-signoff/pending lists every unmet row with its best figure and every part not built yet. In short:
-- The real-number model, the start-up sequencer cutwell_seq, its flow and the datasheet are not built, so model_agreement, sndr_model, sequencer_bench, flow_setup, flow_hold and flow_violations have no figure, and the faults of the model and of the logic are missing.
+signoff/pending lists every unmet row with its best figure. In short:
 - switch_stress misses at ff_hot (1.360 V against 1.32 V) after three recorded attempts, and at the crossing corners ss_cold_high (1.380 V) and ff_wcs (1.360 V).
-- circuit_stress misses at ff_hot (1.404 V) after two recorded attempts.
+- circuit_stress misses at ff_hot (1.404 V) after three recorded attempts. The best attempt, which changed the core, reached 1.360 V, and the third, which only slowed the gnd and pd edges of the clock generator, reached 1.371 V. Neither was taken. What is left comes from dips below vss of nodes inside the drawn core (doc/failures.rst).
+- vddclk tolerates only 10 mVpp of square ripple near 37 MHz at tt, against at least 400 mVpp on vdd, so it must stay a quiet supply (doc/datasheet.md).
 - The difference between the pedestal sigma of the extracted core and that of the schematic core has no confirmed cause.
-- The DRC deck's density and antenna rules were not run on th_core.
+- The DRC deck's density and antenna rules were not run on th_core, and the flow's own LVS was not run on cutwell_seq.
+- `make ripple-reltol` was not rerun on the extracted core.
