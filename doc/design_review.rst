@@ -61,7 +61,7 @@ Before design work the plan was checked by reading and hand arithmetic, with no 
      - With C_L = 250 fF the gain is lower than assumed and the hold short adds its own kT/C, which puts the SNR at 63.7 dB, below the 64 dB stretch row.
      - major for the stretch row
      - C_L = 0.5 pF, so g is about 0.65 and the noise about 190 uVrms. The noise is estimated from .noise in both phases and labelled so.
-     - model bench, sndr_db at tt (row sndr_model), an estimate from .noise in track and in hold: 67.2 dB
+     - model bench, sndr_db at tt (row sndr_model), an estimate from .noise in track and in hold: 67.2 dB in the clean-clone run of 999b522
 
 Second review
 -------------
@@ -119,7 +119,7 @@ The first circuit as built was read against the specification after its clean-cl
      - CI's limit is 120 minutes and a later machine may have only 2 cores. The first circuit's run took 174 core-minutes before the layout, the 90 pedestal samples and the extracted benches were added.
      - major
      - ``.ci/run`` prints its wall and CPU time, the README tables each bench's CPU time from the clean-clone run, and the vgs and pedestal benches were shortened without changing what their rows measure. The budget is 200 core-minutes.
-     - the time that the clean-clone ``.ci/run`` prints
+     - the time that the clean-clone ``.ci/run`` prints: 124.7 core-minutes (21 min 23 s on 8 cores) in the run of 999b522, with the layout, the model, the logic and its flow
    * - V6
      - At ss_cold the largest non-harmonic bin of the sfdr record was -97.2 dBc against -89.7 dBc for HD3, so the SFDR figure stood only 7.5 dB above the simulator's floor, which was not printed.
      - moderate
@@ -152,12 +152,12 @@ Review of the plan for the drawn core, the model and the logic
      - A model fed VB at the end of refresh reads about 7 dB above the transistors, and one fed VB's DC slope far below, because the refresh path passes about half of VB's 37 MHz ripple.
      - major
      - The model's ripple term is taken from a block run's capacitor voltage at the end of each refresh, rippled less quiet.
-     - ripple bench, model_error_db at every corner (row model_agreement), with v_r taken from the serving boost capacitor's voltage (gate less input in track) in a rippled and a quiet block run: 0.55 dB at tt, 0.65 dB at ss_cold and 0.84 dB at ff_hot
+     - ripple bench, model_error_db at every corner (row model_agreement), with v_r taken from the serving boost capacitor's voltage (gate less input in track) in a rippled and a quiet block run: 0.55 dB at tt, 0.65 dB at ss_cold and 0.85 dB at ff_hot in the clean-clone run of 999b522
    * - P3
      - The extracted core, 90 pedestal samples, the model, the logic, its flow and three more faults would reach 220 to 280 core-minutes.
      - major
      - A core-level pedestal bench, short vgs segments, faults aimed at short benches or at LVS, long records as make targets, and a printed CI time. Budget: 200 core-minutes.
-     - the time that the clean-clone ``.ci/run`` prints
+     - the time that the clean-clone ``.ci/run`` prints: 124.7 core-minutes in the run of 999b522
    * - P4
      - The own LU.b script was skipped on the grounds that the kit's deck measures the rule as the specification states it, which it does not.
      - major
