@@ -118,7 +118,7 @@ The first circuit as built was read against the specification after its clean-cl
    * - V5
      - CI's limit is 120 minutes and a later machine may have only 2 cores. The first circuit's run took 174 core-minutes before the layout, the 90 pedestal samples and the extracted benches were added.
      - major
-     - ``.ci/run`` prints its wall and CPU time, the README tables each bench's CPU time from the clean-clone run, and the vgs and pedestal benches were shortened without changing what their rows measure. The budget is 200 core-minutes.
+     - ``.ci/run`` prints its wall and CPU time, the README tables each bench's CPU time from the clean-clone run, the vgs and pedestal benches were shortened without changing what their rows measure, and the ripple deck takes steps of up to 0.5 ns, which moved no figure at tt against 0.2 ns. The budget is 200 core-minutes.
      - the time that the clean-clone ``.ci/run`` prints: 124.7 core-minutes (21 min 23 s on 8 cores) in the run of 999b522, with the layout, the model, the logic and its flow
    * - V6
      - At ss_cold the largest non-harmonic bin of the sfdr record was -97.2 dBc against -89.7 dBc for HD3, so the SFDR figure stood only 7.5 dB above the simulator's floor, which was not printed.
