@@ -165,7 +165,7 @@ make test    # the script tests, the lock, the layout, LU.b, then signoff run on
 `make BENCH CORNER=ss_cold` runs one bench at one corner (BENCH is one of function, sfdr, ripple, vgs, pedestal, stability, clocks, switch, stress and model), and `make logic` and `make flow` run the sequencer's benches. `make layout` draws the core into build/gds/th_core.gds, and `make lub` measures LU.b on it. `.ci/run` installs what the tests use, runs `make test`, tables the bench times and prints signoff/pending.
 
 These targets run longer records outside CI, and their results are recorded:
-- `make ripple-reltol` reruns the ripple deck with reltol cut tenfold and fails when the spur moves by 0.5 dB or more. Its one run, at tt on commit 42874ad with the schematic core, read -114.51 dBFS at reltol = 1e-4 and -114.50 dBFS at 1e-5, a move of 0.010 dB. It has not been rerun on the extracted core or since the ripple bench became a command bench.
+- `make ripple-reltol` reruns the ripple deck with reltol cut tenfold and fails when the spur moves by 0.5 dB or more. Its run at tt on commit 42874ad, with the schematic core and steps of at most 0.2 ns, read -114.51 dBFS at reltol = 1e-4 and -114.50 dBFS at 1e-5, a move of 0.010 dB. Its run at tt on commit d633c91, with the extracted core, steps of at most 0.5 ns and the ripple command bench, read -114.09 dBFS and -114.10 dBFS, a move of 0.010 dB, in 49 CPU minutes. model_error_db read 0.55 dB and 0.19 dB in the same two runs, since the model's block runs take the tighter reltol too.
 - `make pedestal-whole` runs the whole-circuit pedestal bench at tt (results above).
 - `make crossings` runs the shortest benches of every block at four crossing corners (doc/crossings.rst, with its results).
 - `make model-speed` times the model against the transistors (results above).
@@ -234,4 +234,3 @@ signoff/pending lists every unmet row with its best figure. In short:
 - vddclk tolerates only 10 mVpp of square ripple near 37 MHz at tt, against at least 400 mVpp on vdd, so it must stay a quiet supply (doc/datasheet.md).
 - The difference between the pedestal sigma of the extracted core and that of the schematic core has no confirmed cause.
 - The DRC deck's density and antenna rules were not run on th_core, and the flow's own LVS was not run on cutwell_seq.
-- `make ripple-reltol` was not rerun on the extracted core.
