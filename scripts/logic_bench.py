@@ -8,12 +8,10 @@ import subprocess
 import sys
 from pathlib import Path
 
+from cutwell import MeasureError
+
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ["cutwell_seq_tb", "cutwell_seq_reset_tb"]
-
-
-class BenchError(Exception):
-    """A bench that did not compile, run or report."""
 
 
 def failures_in(bench, output):
@@ -21,10 +19,10 @@ def failures_in(bench, output):
     pattern = re.compile(rf"^{re.escape(bench)}: (\d+) checks, (?:.*, )?(\d+) failures$", re.MULTILINE)
     found = pattern.findall(output)
     if len(found) != 1:
-        raise BenchError(f"{bench} printed {len(found)} closing lines, not one")
+        raise MeasureError(f"{bench} printed {len(found)} closing lines, not one")
     checks, failures = (int(number) for number in found[0])
     if checks == 0:
-        raise BenchError(f"{bench} checked nothing")
+        raise MeasureError(f"{bench} checked nothing")
     return failures
 
 
@@ -35,12 +33,12 @@ def run_bench(bench, rtl, work):
                                str(ROOT / "tb" / f"{bench}.sv")], capture_output=True, text=True)
     print(compiled.stdout + compiled.stderr, end="")
     if compiled.returncode != 0:
-        raise BenchError(f"iverilog failed on {bench} with code {compiled.returncode}")
+        raise MeasureError(f"iverilog failed on {bench} with code {compiled.returncode}")
 
     ran = subprocess.run(["vvp", "-n", str(executable)], capture_output=True, text=True, cwd=work)
     print(ran.stdout + ran.stderr, end="")
     if ran.returncode != 0:
-        raise BenchError(f"vvp failed on {bench} with code {ran.returncode}")
+        raise MeasureError(f"vvp failed on {bench} with code {ran.returncode}")
     return failures_in(bench, ran.stdout)
 
 
@@ -52,7 +50,7 @@ def main():
     work.mkdir(parents=True, exist_ok=True)
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
-            raise BenchError(f"{tool} is not installed")
+            raise MeasureError(f"{tool} is not installed")
 
     total = 0
     for bench in BENCHES:
@@ -66,5 +64,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except BenchError as error:
+    except MeasureError as error:
         sys.exit(f"logic: {error}")

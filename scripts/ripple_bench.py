@@ -13,7 +13,7 @@ from cutwell.runner import STEP_PS, clock_tracks, measure, quiet_tracks, ripple_
 from cutwell.simulate import run, signoff_files
 from cutwell.spectrum import check_plan, ripple_spur
 from cutwell.waveform import figure
-from ripple_figures import FLOOR_MARGIN_DB, figures
+from ripple_figures import figures, require_floor
 
 ROOT = Path(__file__).resolve().parents[1]
 SAMPLE_RATE = 20e6
@@ -69,8 +69,7 @@ def main():
     table = np.column_stack([instants, rippled[positions], quiet[positions]])
     np.savetxt(folder / "model.txt", table, header="time held held_quiet", comments="")
     print(f"model: the ripple adds {level:.1f} dBFS on bin {worst}; floor {floor:.1f} dBFS on bin {floor_bin}")
-    if floor > level - FLOOR_MARGIN_DB:
-        raise MeasureError(f"the model's floor ({floor:.1f} dBFS) is not {FLOOR_MARGIN_DB} dB below its spur ({level:.1f} dBFS)")
+    require_floor("the model", level, floor)
     print(f"ripple: CPU {transistor_seconds:.0f} s for the transistor deck, {block_seconds:.0f} s for the block runs, "
           f"{rippled_seconds + quiet_seconds:.1f} s for the model")
 

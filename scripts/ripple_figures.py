@@ -22,9 +22,21 @@ def spur(table, rippled, quiet, arguments, products):
     common, _ = worst_spur(calm, arguments.signal_bin, products)
     print(f"ripple: {rippled} adds {level:.1f} dBFS on bin {worst}; floor {floor:.1f} dBFS on bin {floor_bin}; "
           f"the quiet copy itself shows {common:.1f} dBFS on the product bins")
-    if floor > level - FLOOR_MARGIN_DB:
-        raise MeasureError(f"{rippled}: the numerical floor ({floor:.1f} dBFS) is not {FLOOR_MARGIN_DB} dB below the spur ({level:.1f} dBFS)")
+    require_floor(rippled, level, floor)
     return level, floor, common, instants
+
+
+def require_floor(name, level, floor):
+    """Refuse a spur whose numerical floor is not FLOOR_MARGIN_DB below it."""
+    if floor > level - FLOOR_MARGIN_DB:
+        raise MeasureError(f"{name}: the numerical floor ({floor:.1f} dBFS) is not {FLOOR_MARGIN_DB} dB below the spur ({level:.1f} dBFS)")
+
+
+def vb_ripple_mvpp(table, rippled, quiet, instants):
+    """Peak-to-peak of VB's rippled copy less its quiet one over the sampled record, in mV."""
+    window = (table["time"] >= instants[0]) & (table["time"] <= instants[-1])
+    difference = table[rippled][window] - table[quiet][window]
+    return 1e3 * (difference.max() - difference.min())
 
 
 def figures(path, points=64, signal_bin=29, ripple_bin=119):
@@ -36,11 +48,9 @@ def figures(path, points=64, signal_bin=29, ripple_bin=119):
     plan = argparse.Namespace(points=points, signal_bin=signal_bin)
     level, floor, common, instants = spur(table, "held", "held_quiet", plan, products)
     conventional, conventional_floor, _, _ = spur(table, "held_conv", "held_conv_quiet", plan, products)
-    window = (table["time"] >= instants[0]) & (table["time"] <= instants[-1])
-    difference = table["v(vb)"][window] - table["vb_q"][window]
     values = {"spur_dbfs": level, "floor_dbfs": floor, "quiet_dbfs": common, "conv_spur_dbfs": conventional,
               "conv_floor_dbfs": conventional_floor, "margin_db": conventional - level,
-              "vb_ripple_mvpp": 1e3 * (difference.max() - difference.min())}
+              "vb_ripple_mvpp": vb_ripple_mvpp(table, "v(vb)", "vb_q", instants)}
     for name, value in values.items():
         figure(name, value)
     return values, instants

@@ -8,7 +8,7 @@ from pathlib import Path
 from cutwell import MeasureError
 from cutwell.spectrum import check_plan
 from cutwell.waveform import figure, read_table
-from ripple_figures import spur
+from ripple_figures import spur, vb_ripple_mvpp
 
 COLUMNS = ["held", "held_quiet", "vb", "vb_quiet", "p1e", "p2"]
 
@@ -30,13 +30,10 @@ def main():
     table["v(p1e)"], table["v(p2)"] = table["p1e"], table["p2"]
     level, floor, common, instants = spur(table, "held", "held_quiet", arguments, products)
 
-    # Take VB's own ripple over the sampled record
-    window = (table["time"] >= instants[0]) & (table["time"] <= instants[-1])
-    difference = table["vb"][window] - table["vb_quiet"][window]
     figure("spur_dbfs", level)
     figure("floor_dbfs", floor)
     figure("quiet_dbfs", common)
-    figure("vb_ripple_mvpp", 1e3 * (difference.max() - difference.min()))
+    figure("vb_ripple_mvpp", vb_ripple_mvpp(table, "vb", "vb_quiet", instants))
 
 
 if __name__ == "__main__":

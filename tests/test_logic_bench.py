@@ -7,7 +7,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
-from logic_bench import BenchError, failures_in  # noqa: E402
+from cutwell import MeasureError  # noqa: E402
+from logic_bench import failures_in  # noqa: E402
 
 
 def run(tmp_path, *arguments):
@@ -31,7 +32,7 @@ def test_failures_read_from_both_closing_lines():
 ])
 def test_missing_or_garbled_closing_line_fails(output):
     print(f"a closing line that is missing, garbled, doubled or another bench's fails: {output!r}")
-    with pytest.raises(BenchError):
+    with pytest.raises(MeasureError):
         failures_in("cutwell_seq_tb", output)
 
 
