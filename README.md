@@ -151,7 +151,7 @@ CI's limit is 120 minutes, and a later machine may have only 2 cores, so the who
 | th_core | core | 3 | 0.9 |
 | | all benches | | 125.4 |
 
-The run times are read from each run folder's first and last files, so they include any wait for a free core, and their sum can exceed the CPU time that `.ci/run` prints. The clean-clone run of commit 9eba285, the first with the drawn core, took 180.8 core-minutes. The ripple deck's larger step (0.5 ns in place of 0.2 ns) saves about 7 core-minutes a corner. The benches whose decks changed little (sfdr, vgs, stress, pedestal) took about a third less time in this run than in that one, for a reason that was not identified, so the budget is planned from the larger figures. A second clean-clone run, of commit d633c91, whose benches and circuits are those of 999b522, printed the same value for every row and took 27 min 47 s of wall time and 153.0 core-minutes, while `make ripple-reltol` ran beside it on the same machine. Its bench run times were function 34.9, sfdr 29.4, ripple 62.5, vgs 15.1, pedestal 11.3, stress 12.2 and 5.5 minutes for the rest, 170.9 in all.
+The run times are read from each run folder's first and last files, so they include any wait for a free core, and their sum can exceed the CPU time that `.ci/run` prints. The clean-clone run of commit 9eba285, the first with the drawn core, took 180.8 core-minutes. The ripple deck's larger step (0.5 ns in place of 0.2 ns) saves about 7 core-minutes a corner. The benches whose decks changed little (sfdr, vgs, stress, pedestal) took about a third less time in this run than in that one, for a reason that was not identified, so the budget is planned from the larger figures. A second clean-clone run, of commit d633c91, whose benches and circuits are those of 999b522, printed the same value for every row and took 27 min 47 s of wall time and 153.0 core-minutes, while `make ripple-reltol` ran beside it on the same machine. Its bench run times were function 34.9, sfdr 29.4, ripple 62.5, vgs 15.1, pedestal 11.3, stress 12.2 and 5.5 minutes for the rest, 170.9 in all. A third, of commit 7742f01, which changed only figure scripts and their tests, printed the same value for every row and took 26 min 28 s and 152.8 core-minutes with nothing else running, so the time of the same work varies by about a fifth between runs on this machine.
 
 ## Set-up
 
