@@ -44,9 +44,9 @@ Rinn_conv_quiet inn_source inn_conv_quiet 50
 Xclock clk run p1 p1e p2 p2b pd use_a use_b gnd_a gnd_b refb_a refb_b vddclk 0 clock_generator
 
 * Cutwell, rippled and quiet
-Xvb vref ibias vb vb_en vdd 0 vb_generator
+Xvb vref ibias vb vb_en vb_loop vb_loop vdd 0 vb_generator
 Xcore inp inn outp outn gate_p gate_n vcm vb use_a use_b gnd_a gnd_b refb_a refb_b pd p1e p2 p2b vddclk 0 th_core
-Xvb_quiet vref_quiet ibias_quiet vb_quiet vb_en vdd_quiet 0 vb_generator
+Xvb_quiet vref_quiet ibias_quiet vb_quiet vb_en vb_loop_quiet vb_loop_quiet vdd_quiet 0 vb_generator
 Xcore_quiet inp_quiet inn_quiet outp_quiet outn_quiet gate_p_quiet gate_n_quiet vcm vb_quiet use_a use_b gnd_a gnd_b refb_a refb_b pd p1e p2 p2b vddclk 0 th_core
 
 * conventional switch, rippled and quiet

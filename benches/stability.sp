@@ -13,7 +13,11 @@ Vref vref_src 0 dc {vref_v}
 Rref vref_src vref 1k
 Ibias vdd ibias dc 5u
 
-Xgen vref ibias vb vb_en vdd 0 vb_generator tian_v={tv} tian_i={ti}
+Xgen vref ibias vb vb_en y y2 vdd 0 vb_generator_schematic
+
+* loop probe at M2's gate
+Vtian y y2 dc 0 ac {tv}
+Itian 0 y2 dc 0 ac {ti}
 
 * load
 Iload vb 0 dc {iload}
@@ -22,7 +26,7 @@ Rrefresh vb vbr 2k
 XCrefresh vbr 0 cap_cmim w=51.6u l=51.6u
 
 .control
-save v(vb) v(vdd) i(vsup) v(xgen.y) v(xgen.y2) i(v.xgen.vtian)
+save v(vb) v(vdd) i(vsup) v(y) v(y2) i(vtian)
 
 * Find the operating point
 op
@@ -40,15 +44,15 @@ print dvb_dvdd_pct
 alterparam tv=1
 reset
 ac dec 40 1k 1g
-let vy1 = v(xgen.y)
-let vx1 = v(xgen.y2)
+let vy1 = v(y)
+let vx1 = v(y2)
 
 * Inject a current at M2's gate
 alterparam tv=0
 alterparam ti=1
 reset
 ac dec 40 1k 1g
-let i2 = i(v.xgen.vtian)
+let i2 = i(vtian)
 
 * Combine the two runs into the loop gain
 let tvr = -ac1.vy1/ac1.vx1

@@ -2,7 +2,7 @@
 .subckt cutwell inp inn outp outn vcm vref ibias clk run vb_en vdd vddclk vss
 
 * boost voltage
-Xvb vref ibias vb vb_en vdd vss vb_generator
+Xvb vref ibias vb vb_en vb_loop vb_loop vdd vss vb_generator
 
 * phases
 Xclock clk run p1 p1e p2 p2b pd use_a use_b gnd_a gnd_b refb_a refb_b vddclk vss clock_generator

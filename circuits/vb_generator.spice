@@ -1,6 +1,8 @@
 * VB generator
 
-.subckt vb_generator vref ibias vb vb_en vdd vss tian_v=0 tian_i=0
+* The loop is broken at M2's gate: loop_out is the fold's output Y and loop_in is M2's gate.
+* The level above joins them, and the stability bench places its probe between them.
+.subckt vb_generator vref ibias vb vb_en loop_out loop_in vdd vss
 
 * enable buffer on vdd
 XMi1p en_b vb_en vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 ; long so that vb_en below vdd leaks little
@@ -18,7 +20,7 @@ XCcas ibias vss cap_cmim w=26u l=26u ; 1 pF, keeps the cascode gate quiet
 * power down
 XMd1 ibias en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; takes the bias current when off
 XMd2 nb en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; turns every sink off
-XMoff y en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; holds M2 off
+XMoff loop_out en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; holds M2 off
 
 * vdd-referenced mirror
 XMnp pc nb vss vss sg13_lv_nmos w=4u l=2u ng=1 ; 5 uA
@@ -34,18 +36,14 @@ XMw w w vdd vdd sg13_lv_pmos w=20u l=0.5u ng=2 ; quarter of M2, so the mid-band 
 * sense device M1 and fold
 XM1 x vref vb vb sg13_lv_pmos w=10u l=1u ng=2 ; VB = vref + V_SG1 at 10 uA
 XMn x nb vss vss sg13_lv_nmos w=12u l=2u ng=3 ; 15 uA sink, three copies of the bias device
-XMc y ibias x vss sg13_lv_nmos w=4u l=1u ng=1 ; fold cascode
+XMc loop_out ibias x vss sg13_lv_nmos w=4u l=1u ng=1 ; fold cascode
 
 * node Y load
-XMp y pb vdd vdd sg13_lv_pmos w=20u l=2u ng=2 ; 5 uA source
-XCz y w cap_cmim w=68u l=68u ; 7 pF, lag zero well below the crossover
-
-* loop probe
-Vtian y y2 dc 0 ac {tian_v}
-Itian 0 y2 dc 0 ac {tian_i}
+XMp loop_out pb vdd vdd sg13_lv_pmos w=20u l=2u ng=2 ; 5 uA source
+XCz loop_out w cap_cmim w=68u l=68u ; 7 pF, lag zero well below the crossover
 
 * shunt device M2
-XM2 vb y2 vdd vdd sg13_lv_pmos w=80u l=0.5u ng=8 ; weak inversion at 50 uA for V_SD down to 0.13 V
+XM2 vb loop_in vdd vdd sg13_lv_pmos w=80u l=0.5u ng=8 ; weak inversion at 50 uA for V_SD down to 0.13 V
 
 * overshoot clamp
 XM1s trip vref vb vb sg13_lv_pmos w=1u l=1u ng=1 ; tenth of M1, 1 uA at the set point

@@ -18,7 +18,7 @@ Rref vref_source vref 1k
 Ibias vdd ibias 5u
 Ven en_source 0 {vddclk}
 Ren en_source vb_en 50
-Xvb vref ibias vb vb_en vdd 0 vb_generator
+Xvb vref ibias vb vb_en vb_loop vb_loop vdd 0 vb_generator
 XCw_vb vb 0 cparasitic c=20f
 
 * vcm

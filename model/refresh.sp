@@ -37,14 +37,14 @@ Rinp_quiet inp_source inp_quiet 50
 Rinn_quiet inn_source inn_quiet 50
 
 * rippled copy
-Xvb vref ibias vb vb_en vdd 0 vb_generator
+Xvb vref ibias vb vb_en vb_loop vb_loop vdd 0 vb_generator
 Xcore inp inn outp outn gate_p gate_n vcm vb use_a use_b gnd_a gnd_b refb_a refb_b pd p1e p2 p2b vddclk 0 th_core
 XCload_p outp 0 cap_cmim w=18.26u l=18.26u   ; 0.5 pF next-stage input
 XCload_n outn 0 cap_cmim w=18.26u l=18.26u
 XCw_vb vb 0 cparasitic c=20f
 
 * quiet copy
-Xvb_quiet vref_quiet ibias_quiet vb_quiet vb_en vdd_quiet 0 vb_generator
+Xvb_quiet vref_quiet ibias_quiet vb_quiet vb_en vb_loop_quiet vb_loop_quiet vdd_quiet 0 vb_generator
 Xcore_quiet inp_quiet inn_quiet outp_quiet outn_quiet gate_p_quiet gate_n_quiet vcm vb_quiet use_a use_b gnd_a gnd_b refb_a refb_b pd p1e p2 p2b vddclk 0 th_core
 XCload_quiet_p outp_quiet 0 cap_cmim w=18.26u l=18.26u
 XCload_quiet_n outn_quiet 0 cap_cmim w=18.26u l=18.26u
