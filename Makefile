@@ -76,8 +76,14 @@ pytest: deps
 lock:
 	signoff lock
 
+# Run the kit's antenna rules on the drawn cells, one thread, into build/antenna
+ANTENNA_CELLS ?= th_core
+.PHONY: antenna
+antenna: layout
+	$(LAYOUT_PYTHON) scripts/antenna_check.py build/gds --cells $(ANTENNA_CELLS) --out build/antenna
+
 # Run the script tests, then every configuration in signoff/
-test: pytest lock layout lub
+test: pytest lock layout lub antenna
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "== signoff run $$config"; \

@@ -60,6 +60,11 @@ WIRE = 0.3           # width of M2 tracks and M3 columns
 VIA = 0.19
 Y_EDGE = 4.5         # network cells start this far from the half's axis
 NETWORK_TOP = 43.0   # and end below the A-side straps
+# Columns of the nets that reach only gates (JUMPED, and pd at both ends) stop at JUMP_Y on a
+# Metal4 pad of their own and rise to their straps on Metal5. A long Metal4 strap then meets
+# these small gates only at Metal5, which keeps them under the kit's antenna ratio (Ant.b, 200).
+JUMP_Y = 42.9
+JUMPED = ("use", "refb", "ground")
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0),
@@ -123,6 +128,14 @@ class Canvas:
         for level in range(lower, upper + 1):
             inner = lower < level < upper
             self.square(METALS[level - 1], x, y, 0.4 if inner else pad)
+
+    def jumper(self, x, y, strap_y):
+        # A narrow Metal4 pad keeps 0.3 um from the pads of the neighbouring columns.
+        self.square("Via3", x, y, VIA)
+        self.square("Via4", x, y, VIA)
+        self.box("Metal4", x - 0.15, y - 0.25, x + 0.15, y + 0.25)
+        self.vwire("Metal5", x, y, strap_y)
+        self.square("Via4", x, strap_y, VIA)
 
     def pcell(self, name, params):
         key = (name, tuple(sorted(params.items())))
@@ -372,7 +385,10 @@ class Router:
             ys = list(net_y.get(net, []))
             for y in ys:
                 canvas.via(2, 3, x, y)
-            if hi == self.top and net in straps:
+            if hi == self.top and net in straps and net in JUMPED:
+                ys.append(JUMP_Y)
+                canvas.jumper(x, JUMP_Y, straps[net])
+            elif hi == self.top and net in straps:
                 ys.append(straps[net])
                 canvas.via(3, 4, x, straps[net])
             if lo == 0:
@@ -592,9 +608,9 @@ def draw_axis(canvas, router):
         box("Metal3", x - WIRE / 2, -Y_EDGE, x + WIRE / 2, Y_EDGE)
     canvas.via(3, 4, in_x, 0.0)
     pd_y = strap_y("pd")
-    canvas.vwire("Metal3", PD_X, -pd_y, pd_y)
+    canvas.vwire("Metal3", PD_X, -JUMP_Y, JUMP_Y)
     for sign in (1, -1):
-        canvas.via(3, 4, PD_X, sign * pd_y)
+        canvas.jumper(PD_X, sign * JUMP_Y, sign * pd_y)
         canvas.box("Metal4", -WIDTH, sign * pd_y - 0.3, 0.0, sign * pd_y + 0.3)
 
 
