@@ -8,25 +8,47 @@ from pathlib import Path
 import numpy as np
 
 from cutwell import MeasureError
-from cutwell.waveform import crossings, figure, read_table, sample
+from cutwell.waveform import crossings, figure, read_table, sample, turn_on_time
+
+# turn-on: band around the end-of-track VGS, lowest working VGS, and the figure for a switch that never turns on
+TURN_ON_BAND = 5e-3
+TURN_ON_LOWEST = 0.6
+NEVER_NS = 1000.0
+# Read the end-of-track VGS this long before use falls, clear of the falling edge.
+END_MARGIN = 0.5e-9
 
 COLUMNS = ["vgs_p", "vgs_n", "use_a", "use_b", "vb", "v(vdd)", "v(vddclk)", "v(inp)", "v(inn)", "v(valid)"]
 
 
-def mid_track(table, phase):
-    """Middle of every pulse of a use phase."""
+def tracks(table, phase):
+    """Rise and fall of every whole pulse of a use phase."""
     level = 0.5 * np.max(table[phase])
     rises = crossings(table["time"], table[phase], level, rising=True)
     falls = crossings(table["time"], table[phase], level, rising=False)
-    middles = [(rise + falls[falls > rise][0]) / 2 for rise in rises if np.any(falls > rise)]
-    return np.array(middles)
+    return [(rise, falls[falls > rise][0]) for rise in rises if np.any(falls > rise)]
+
+
+def turn_on_times(table):
+    """Turn-on time in ns of both halves in every measured track, NEVER_NS where the switch never turns on."""
+    times = []
+    for network in ("a", "b"):
+        for rise, fall in tracks(table, f"use_{network}"):
+            if sample(table["time"], table["v(valid)"], [(rise + fall) / 2])[0] < 0.5:
+                continue
+            for half in ("p", "n"):
+                found = turn_on_time(table["time"], table[f"vgs_{half}"], rise, fall - END_MARGIN,
+                                     TURN_ON_BAND, TURN_ON_LOWEST)
+                times.append((NEVER_NS if found is None else 1e9 * found, network, half, rise))
+    if not times:
+        raise MeasureError("no measured track to time the turn-on in")
+    return times
 
 
 def mid_track_samples(table):
     """VGS of both halves in the middle of every measured track, with its network, supplies, input and VB."""
     rows = []
     for network in ("a", "b"):
-        instants = mid_track(table, f"use_{network}")
+        instants = np.array([(rise + fall) / 2 for rise, fall in tracks(table, f"use_{network}")])
         if not instants.size:
             continue
         at = {name: sample(table["time"], table[name], instants) for name in COLUMNS}
@@ -109,6 +131,13 @@ def main():
     for network in ("a", "b"):
         figure(f"spread_{network}_mv", 1e3 * np.ptp([row["vgs"] for row in rows if row["network"] == network]))
     figure("vgs_mid_v", float(np.median(values)))
+
+    # Time the turn-on of every measured track
+    times = turn_on_times(table)
+    worst = max(times)
+    print(f"vgs: turn-on of {len(times)} tracks from {min(times)[0]:.2f} ns to {worst[0]:.2f} ns, "
+          f"slowest in network {worst[1]}, half {worst[2]}, track from {1e9 * worst[3]:.1f} ns")
+    figure("turn_on_ns", worst[0])
 
 
 if __name__ == "__main__":

@@ -111,7 +111,7 @@ LEVELS = (0.275, 0.725, 0.5, 0.5)
 PAIRS = ((1.20, 1.20), (1.08, 1.08), (1.08, 1.32), (1.32, 1.32), (1.32, 1.08))
 
 
-def vgs_table(path, model, pairs=PAIRS, use_b_on=True, vb_drift=0.0, drop=None):
+def vgs_table(path, model, pairs=PAIRS, use_b_on=True, vb_drift=0.0, drop=None, tau=None):
     # Each change falls 15 ns before a cycle ends, in its hold, and the first track of every pair is an A track.
     cycles = []
     for vdd, vddclk in pairs:
@@ -126,6 +126,11 @@ def vgs_table(path, model, pairs=PAIRS, use_b_on=True, vb_drift=0.0, drop=None):
     columns = {"time": time, "vgs_p": model(inp, vdd, vddclk, network_b), "vgs_n": model(inn, vdd, vddclk, network_b),
                "use_a": use_a, "use_b": use_b if use_b_on else np.zeros_like(time), "vb": 0.77 + vb_drift * time / time[-1],
                "v(vdd)": vdd, "v(vddclk)": vddclk, "v(inp)": inp, "v(inn)": inn, "v(valid)": valid}
+    if tau:
+        # Each track's VGS rises from 0 V as an exponential from the track's start.
+        rise = 1 - np.exp(-(time % PERIOD) / tau)
+        for half in ("vgs_p", "vgs_n"):
+            columns[half] = columns[half] * rise
     if drop:
         del columns[drop]
     write_table(path, columns)
@@ -173,6 +178,24 @@ def test_vgs_clock_term_is_the_worst_in_either_order(tmp_path, low_mv, high_mv):
     code, figures, output = run("vgs_figures.py", tmp_path)
     assert code == 0, output
     assert figures["vddclk_term_mv"] == pytest.approx(2.5, abs=0.01)
+
+
+@pytest.mark.parametrize("tau", [0.5e-9, 1e-9])
+def test_vgs_times_the_turn_on(tmp_path, tau):
+    print(f"VGS rising with a time constant of {tau * 1e9:g} ns reaches 5 mV of about 0.7 V after ln(140) of them")
+    vgs_table(tmp_path / "vgs.txt", linear_vgs(), tau=tau)
+    code, figures, output = run("vgs_figures.py", tmp_path)
+    assert code == 0, output
+    # use's rise crosses half its level a quarter of the table's 0.5 ns step before the track starts
+    assert figures["turn_on_ns"] == pytest.approx(1e9 * tau * np.log(0.70 / 5e-3) + 0.25, abs=0.1)
+
+
+def test_vgs_turn_on_of_a_switch_that_stays_low(tmp_path):
+    print("a switch whose VGS ends its tracks near 0.5 V reads the figure for one that never turns on")
+    vgs_table(tmp_path / "vgs.txt", lambda vin, vdd, vddclk, network_b: 0.5 - 0.01 * vin)
+    code, figures, output = run("vgs_figures.py", tmp_path)
+    assert code == 0, output
+    assert figures["turn_on_ns"] == 1000
 
 
 def test_vgs_fails_when_a_network_never_serves(tmp_path):

@@ -73,6 +73,30 @@ def settling_time(instants, values, tolerance, tail=8):
     return instants[0] if outside.size == 0 else instants[outside[-1] + 1]
 
 
+def turn_on_time(time, values, start, end, tolerance, lowest):
+    """Time from start until values come within tolerance of their value at end and stay there.
+
+    None when the value at end lies below lowest or the band is never reached before end."""
+    inside = (time > start) & (time < end)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"too few points between {start:.4g} s and {end:.4g} s")
+    final = float(np.interp(end, time, values))
+    if final < lowest:
+        return None
+    instants = np.concatenate(([start], time[inside], [end]))
+    levels = np.concatenate(([np.interp(start, time, values)], values[inside], [final]))
+    error = np.abs(levels - final) - tolerance
+    outside = np.nonzero(error > 0)[0]
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    if last >= instants.size - 2:
+        return None
+    # enter the band between the last point outside it and the next one
+    fraction = error[last] / (error[last] - error[last + 1])
+    return float(instants[last] + fraction * (instants[last + 1] - instants[last]) - start)
+
+
 def figure(name, value):
     """One line that the sign-off reads, as name = number."""
     if not math.isfinite(value):
