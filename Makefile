@@ -62,13 +62,15 @@ crossings: layout
 generated:
 	$(PYTHON) scripts/switch_bench.py
 
-# Draw the core from the kit's PCells into build/gds/th_core.gds
+# Draw the core and the VB generator from the kit's PCells into build/gds
 layout:
 	$(LAYOUT_PYTHON) layout/th_core.py
+	$(LAYOUT_PYTHON) layout/vb_generator.py
 
-# Measure LU.b on the drawn core as the specification states it
+# Measure LU.b on the drawn blocks as the specification states it
 lub: layout
 	$(LAYOUT_PYTHON) scripts/lub_check.py build/gds/th_core.gds th_core
+	$(LAYOUT_PYTHON) scripts/lub_check.py build/gds/vb_generator.gds vb_generator
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests

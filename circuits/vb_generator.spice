@@ -51,7 +51,11 @@ XMns trip nb vss vss sg13_lv_nmos w=1.6u l=2u ng=1 ; 2 uA, holds trip low until 
 XMcl vb trip vss vss sg13_lv_nmos w=10u l=0.13u ng=2 ; sinks M2's start-up current
 
 * VB decoupling
-XCb1 vb vss cap_cmim w=100u l=100u ; 15 pF
-XCb2 vb vss cap_cmim w=100u l=100u ; 15 pF
+* Each 15 pF is drawn as two plates of 100 um by 50 um, because the kit allows at most 5625 um2 in
+* one MIM. The extra edge adds 8 fF to each.
+XCb1a vb vss cap_cmim w=100u l=50u ; 7.5 pF
+XCb1b vb vss cap_cmim w=100u l=50u ; 7.5 pF
+XCb2a vb vss cap_cmim w=100u l=50u ; 7.5 pF
+XCb2b vb vss cap_cmim w=100u l=50u ; 7.5 pF
 
 .ends vb_generator
