@@ -1,4 +1,4 @@
-"""Core layout plot"""
+"""Block layout plot"""
 import argparse
 import subprocess
 import sys
@@ -50,11 +50,16 @@ def polygons(layout, top, layer):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Plot the drawn core")
-    parser.add_argument("--gds", default=str(ROOT / "build" / "gds" / "th_core.gds"))
-    parser.add_argument("--top", default="th_core")
-    parser.add_argument("--output", default=str(ROOT / "doc" / "plots" / "th_core_layout.png"))
+    parser = argparse.ArgumentParser(description="Plot a drawn block")
+    parser.add_argument("--cell", choices=["th_core", "vb_generator"], default="th_core")
+    parser.add_argument("--gds")
+    parser.add_argument("--top")
+    parser.add_argument("--output")
     arguments = parser.parse_args()
+    arguments.gds = arguments.gds or str(ROOT / "build" / "gds" / f"{arguments.cell}.gds")
+    arguments.top = arguments.top or arguments.cell
+    arguments.output = arguments.output or str(ROOT / "doc" / "plots" / f"{arguments.cell}_layout.png")
+    differential = arguments.cell == "th_core"
 
     # read the layout
     gds = Path(arguments.gds)
@@ -85,15 +90,16 @@ def main():
     axes.set_xlim(box.left - margin, box.right + margin)
     axes.set_ylim(box.bottom - 2 * margin - 6, box.top + margin)
     axes.set_aspect("equal")
-    axes.axvline(0.0, color="black", linewidth=0.6, linestyle="--")
+    if differential:
+        axes.axvline(0.0, color="black", linewidth=0.6, linestyle="--")
     bar_x, bar_y = box.left, box.bottom - margin - 3
     axes.plot([bar_x, bar_x + 20], [bar_y, bar_y], color="black", linewidth=3)
     axes.text(bar_x + 10, bar_y - 1.2, "20 um", ha="center", va="top", fontsize=8)
-    axes.set_xlabel("x (um), differential axis dashed")
+    axes.set_xlabel("x (um), differential axis dashed" if differential else "x (um)")
     axes.set_ylabel("y (um)")
     axes.legend(handles=handles, loc="upper left", bbox_to_anchor=(1.01, 1.0), fontsize=7, frameon=False)
     axes.set_title(f"{arguments.top}, {box.width():.0f} um by {box.height():.0f} um "
-                   f"(layout/th_core.py at {commit()})", fontsize=9)
+                   f"(layout/{arguments.cell}.py at {commit()})", fontsize=9)
     figure.tight_layout()
 
     output = Path(arguments.output)
