@@ -261,6 +261,8 @@ def vb_generator(layout):
     # wells
     draw.box("NWell", vdd_ties[0] - TIE_MARGIN, PMOS_BOTTOM - 0.31, vdd_ties[-1] + 1.0 + TIE_MARGIN,
              VDD_RAIL[1] + TIE_MARGIN)
+
+    # tie the vb well to the rail over M1 and M1s
     vb_right = clamp_sense.x + clamp_sense.width
     draw.box("M1", sense.x, vb_rail, vb_right, vb_rail + 0.5)
     vb_tie = (vb_right + 0.5, vb_rail - 0.2)
@@ -307,7 +309,7 @@ def vb_generator(layout):
 
     # tracks: where each net's track must reach beyond its stubs
     reach = {net: [] for net in TRACK_ORDER}
-    ports = {"vref": "M3", "ibias": "M3", "vb_en": "M3", "loop_out": "M3", "loop_in": "M3", "vb": "M3"}
+    ports = ["vref", "ibias", "vb_en", "loop_out", "loop_in", "vb"]
     for net in ports:
         reach[net].append(-1.0)
     taps = {}
@@ -356,8 +358,8 @@ def vb_generator(layout):
         draw.box("V4", x, y - 0.095, x + 0.19, y + 0.095)
 
     # label the ports
-    for net, metal in ports.items():
-        draw.label(metal, net, -0.5, TRACK_Y[net])
+    for net in ports:
+        draw.label("M3", net, -0.5, TRACK_Y[net])
     draw.label("M1", "vss", -2.0, sum(VSS_RAIL) / 2)
     draw.label("M1", "vdd", vdd_left + 0.5, sum(VDD_RAIL) / 2)
     return cell
