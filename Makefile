@@ -2,12 +2,12 @@
 
 CORNER ?= tt
 CONFIG = signoff/cutwell.toml
-BENCHES = function sfdr ripple vgs pedestal stability clocks switch stress model
+BENCHES = function sfdr ripple vgs pedestal pedestal_core stability clocks switch stress model
 PYTHON ?= python3
 # Python with the klayout module, for the layout and the LU.b measurement
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: sim test pytest lock deps layout lub $(BENCHES) logic flow ripple-reltol model-speed generated clean supply-ripple plots datasheet
+.PHONY: sim test pytest lock deps layout lub $(BENCHES) logic flow ripple-reltol model-speed generated clean supply-ripple plots datasheet pedestal-whole pedestal-offsets
 
 # Install the Python packages that the scripts and tests import
 deps:
@@ -34,6 +34,11 @@ model-speed: layout
 # Run the whole-circuit pedestal bench, 30 fixed-seed samples at tt, two at a time; CI does not run it
 pedestal-whole:
 	signoff sim config/pedestal_whole.toml pedestal --corner tt -j 2
+
+# Run both pedestal benches at tt with and without the kit's MOS length and width offsets, 30 samples each; CI does not run it
+pedestal-offsets: layout
+	signoff sim signoff/cutwell.toml pedestal pedestal_core --corner tt --samples 30 -j 2 --out build/pedestal_offsets/kit
+	signoff sim config/pedestal_offsets.toml pedestal pedestal_core --corner tt --samples 30 -j 2 --out build/pedestal_offsets/zero
 
 # Measure the ripple that each supply may carry, at tt, two simulations at a time; CI does not run it
 supply-ripple: layout
@@ -79,7 +84,7 @@ lock:
 	signoff lock
 
 # Run the kit's antenna rules on the drawn cells, one thread, into build/antenna
-ANTENNA_CELLS ?= th_core
+ANTENNA_CELLS ?= th_core vb_generator
 .PHONY: antenna
 antenna: layout
 	$(LAYOUT_PYTHON) scripts/antenna_check.py build/gds --cells $(ANTENNA_CELLS) --out build/antenna

@@ -1,5 +1,4 @@
-* Cutwell pedestal offset, core alone
-.include ../circuits/th_core.spice
+* Cutwell pedestal offset, schematic core
 .param step=20m r0=80n tstep=176n tstop=280n
 
 * Track k starts at r0 + k * 50 ns, served by network A for even k and B for odd k. Every phase
@@ -56,8 +55,12 @@ Vinn inn_source 0 pwl(0 0.5 {tstep} 0.5 {tstep+1n} {0.5-step/2})
 Rinp inp_source inp 50
 Rinn inn_source inn 50
 
-* core and next stage
-Xcore inp inn outp outn gate_p gate_n vcm vb use_a use_b gnd_a gnd_b refb_a refb_b pd p1e p2 p2b vddclk 0 th_core
+* core blocks from their schematics, as th_core joins them, and the next stage
+* The mismatch row is set on schematic transistors, and the extraction splits every multi-finger
+* device into single fingers, each with its own length and width offset.
+Xswitch_p inp ap gate_p vb use_a use_b gnd_a gnd_b refb_a refb_b pd vddclk 0 bootstrap_switch
+Xswitch_n inn an gate_n vb use_a use_b gnd_a gnd_b refb_a refb_b pd vddclk 0 bootstrap_switch
+Xsampling ap an outp outn vcm p1e p2 p2b vddclk 0 sampling_network
 XCload_p outp 0 cap_cmim w=18.26u l=18.26u   ; 0.5 pF next-stage input
 XCload_n outn 0 cap_cmim w=18.26u l=18.26u
 

@@ -99,7 +99,7 @@ The first circuit as built was read against the specification after its clean-cl
      - The vgs row holds across the input and supply ranges, but the bench stepped vdd alone. The boost-network logic, the pull-down's cascode gate and every phase edge run on vddclk, which stayed at the corner's value.
      - major
      - The vgs bench steps vddclk over 1.08 V, 1.20 V and 1.32 V as well as vdd and prints each supply's term apart.
-     - vgs bench, supply_term_mv and clock_supply_term_mv at every corner (row vgs_spread)
+     - vgs bench, supply_term_mv and vddclk_term_mv at every corner (row vgs_spread)
    * - V2
      - The 5 uA bias was an ideal source that flowed from t = 0, so ibias sat at 0.67 V while vdd was still 0 V and startup_us left out the bias's own rise.
      - moderate

@@ -28,7 +28,7 @@ def tracks(table, phase):
     return [(rise, falls[falls > rise][0]) for rise in rises if np.any(falls > rise)]
 
 
-def turn_on_times(table):
+def turn_on_times(table, lowest=TURN_ON_LOWEST):
     """Turn-on time in ns of both halves in every measured track, NEVER_NS where the switch never turns on."""
     times = []
     for network in ("a", "b"):
@@ -37,7 +37,7 @@ def turn_on_times(table):
                 continue
             for half in ("p", "n"):
                 found = turn_on_time(table["time"], table[f"vgs_{half}"], rise, fall - END_MARGIN,
-                                     TURN_ON_BAND, TURN_ON_LOWEST)
+                                     TURN_ON_BAND, lowest)
                 times.append((NEVER_NS if found is None else 1e9 * found, network, half, rise))
     if not times:
         raise MeasureError("no measured track to time the turn-on in")
@@ -82,7 +82,29 @@ def term(rows, fixed, varied):
     return max(ranges)
 
 
-def check_coverage(rows, vb_tolerance):
+def settling_drifts(table):
+    """VB's change over each supply pair, from its lead-in B track to its last measured track.
+
+    The last measured track of a pair is served by network B at mid-scale after an A track at
+    mid-scale, and so is the lead-in B track two B tracks earlier. VB's load in the middle of the
+    two is then the same, and what differs between them is VB's own settling. Tracks served at other
+    inputs load VB differently by a few tenths of a millivolt, so they are not compared."""
+    middles = np.array([(rise + fall) / 2 for rise, fall in tracks(table, "use_b")])
+    if middles.size < 3:
+        raise MeasureError("too few tracks of network b to judge VB's settling")
+    valid = sample(table["time"], table["v(valid)"], middles) > 0.5
+    vb = sample(table["time"], table["vb"], middles)
+    drifts = []
+    for index in np.nonzero(valid)[0]:
+        if index + 1 < middles.size and valid[index + 1]:
+            continue
+        if index < 2 or valid[index - 2]:
+            raise MeasureError(f"the measured tracks that end at {1e9 * middles[index]:.0f} ns have no lead-in B track")
+        drifts.append((float(vb[index] - vb[index - 2]), float(middles[index])))
+    return drifts
+
+
+def check_coverage(rows, drifts, vb_tolerance):
     """MeasureError unless every supply pair has both networks at three input levels and a settled VB."""
     if not rows:
         raise MeasureError("no measured track in the run")
@@ -93,14 +115,15 @@ def check_coverage(rows, vb_tolerance):
             raise MeasureError(f"{supply} takes only the levels {levels}")
     for (vdd, vddclk), members in pairs.items():
         for network in ("a", "b"):
-            own = [row for row in members if row["network"] == network]
-            inputs = sorted({row["input"] for row in own})
+            inputs = sorted({row["input"] for row in members if row["network"] == network})
             if len(inputs) < 3:
                 raise MeasureError(f"network {network} meets the inputs {inputs} only at vdd {vdd} V, vddclk {vddclk} V")
-            drift = np.ptp([row["vb"] for row in own])
-            if drift > vb_tolerance:
-                raise MeasureError(f"VB moves by {1e3 * drift:.2f} mV over the tracks of network {network} "
-                                   f"at vdd {vdd} V, vddclk {vddclk} V, so it has not settled")
+    if len(drifts) != len(pairs):
+        raise MeasureError(f"{len(drifts)} settling checks for {len(pairs)} supply pairs")
+    for drift, instant in drifts:
+        if abs(drift) > vb_tolerance:
+            raise MeasureError(f"VB moves by {1e3 * drift:.2f} mV between the lead-in and the last measured track "
+                               f"that ends at {1e9 * instant:.0f} ns, so it has not settled")
     return pairs
 
 
@@ -108,7 +131,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--table", default="vgs.txt")
     parser.add_argument("--vb-tolerance", type=float, default=0.5e-3,
-                        help="largest VB drift over one network's tracks of a supply pair, in V")
+                        help="largest VB drift over a supply pair between tracks of the same load, in V")
     arguments = parser.parse_args()
     path = Path(os.environ.get("SIGNOFF_DIR", ".")) / arguments.table
     print(f"vgs: reading {path}")
@@ -116,7 +139,9 @@ def main():
 
     # Sample VGS in mid-track of every measured track
     rows = mid_track_samples(table)
-    pairs = check_coverage(rows, arguments.vb_tolerance)
+    drifts = settling_drifts(table)
+    pairs = check_coverage(rows, drifts, arguments.vb_tolerance)
+    print(f"vgs: VB settles to within {1e3 * max(abs(drift) for drift, _ in drifts):.2f} mV over every supply pair")
     values = np.array([row["vgs"] for row in rows])
     print(f"vgs: {len(rows)} mid-track samples at {len(pairs)} supply pairs, VGS from {values.min():.4f} V to {values.max():.4f} V")
     for (vdd, vddclk), members in sorted(pairs.items()):
@@ -138,6 +163,9 @@ def main():
     print(f"vgs: turn-on of {len(times)} tracks from {min(times)[0]:.2f} ns to {worst[0]:.2f} ns, "
           f"slowest in network {worst[1]}, half {worst[2]}, track from {1e9 * worst[3]:.1f} ns")
     figure("turn_on_ns", worst[0])
+
+    # Time the same tracks into the band whatever VGS they end at
+    figure("turn_on_band_ns", max(turn_on_times(table, lowest=-np.inf))[0])
 
 
 if __name__ == "__main__":

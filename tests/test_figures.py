@@ -196,6 +196,7 @@ def test_vgs_turn_on_of_a_switch_that_stays_low(tmp_path):
     code, figures, output = run("vgs_figures.py", tmp_path)
     assert code == 0, output
     assert figures["turn_on_ns"] == 1000
+    assert figures["turn_on_band_ns"] < 1
 
 
 def test_vgs_fails_when_a_network_never_serves(tmp_path):
