@@ -30,6 +30,9 @@ Overstress on the local-node PMOS
 Idle use switch leakage
   The idle network's use switch leaked 4.4 nA at ff_hot with 2 um by 0.13 um (switch bench at ff_hot, idle_na). It is now 3 um by 0.5 um and reads 0.77 nA. A 2 um by 0.5 um switch lost the race against the local-node PMOS at the start of use and left the switch off at 0.725 V at tt.
 
+Slow turn-on at ss_cold
+  The vgs bench, once it timed the turn-on, read 11.46 ns at ss_cold from use's rise until VGS stays within 5 mV of its end-of-track value (``signoff sim signoff/cutwell.toml vgs --corner ss_cold``). A copy of the switch bench's deck at ss_cold that wrote the network's nodes showed the order. The local node l was up 2 ns after use rose, but its clipped copy ld stops a threshold below vddclk, about 0.55 V at -40 C, where the hold-off NOR's 0.5 um NMOS barely outdrives its PMOS stack. The NOR's output then fell over 7 ns, and XMGH held the bottom plate at vss all that time. The NMOS is now 4 um, and the same bench reads 7.18 ns at ss_cold, 7.54 ns at tt and 8.08 ns at ff_hot into the band. What is left is the use switch XMU charging the gate node, a time constant of about 1 ns, and XMU's width is held by the idle-current row at ff_hot. switch_turn_on stays open with three recorded attempts (doc/attempts).
+
 Stress over start-up and run
   The stress bench, which places the blocks of cutwell in the deck as schematics, read stress_v of 1.404 V at ff_hot (``signoff sim signoff/cutwell.toml stress --corner ff_hot``). A run that wrote every node of the P half showed the pair and the instant. The largest is vddclk against the local boosted node l (XMLD1's gate to drain), 1.404 V at 1.727 us, in steady state at the end of a use phase near the top of the input range. When gnd_X rises, XMG pulls the bottom plate down by about 0.7 V in 0.1 ns, and the fall couples through XMI and XMLC onto l, which dips to -85 mV, and through XMGH onto the hold-off NOR's output, which dips to -70 mV. The next pairs are vddclk against the gate and against dn (XMD1), 1.381 V, because the turn-off charge of XMD2 kicks the gate to -35 mV to -60 mV while it floats between the fall of pd and the rise of use. Summed over the run, the pairs stay above 1.32 V for 0.2 us to 0.5 us, in short dips at every edge. The supply ramp sets none of them. circuit_stress stays open.
 
@@ -78,6 +81,21 @@ Small pads and wide via arrays
 Overlapping via stacks
   The first DRC run of the sampling network found about 30 errors each of V2, V3 and V4 spacing and size, where two differently aligned via stacks on net an overlapped and merged into odd cut shapes. One stack now carries the net, with a plain Metal2 extension drawn on both sides to keep the mirror symmetry, and the next run was clean.
 
+Antenna ratio on the gate-only phase straps
+  ``make antenna`` on the core found 72 Ant.b errors on 18 gates of use_a, use_b, refb_a, refb_b and pd, with ratios from 223 to 294 against 200, because every long Metal4 strap met its small gates at Metal4. Each column now reaches its strap through a Metal4 pad of its own and a Metal5 jumper, so the strap joins the gate only at Metal5, and the next run found none.
+
+MIM plate over the area limit
+  The first DRC run of the VB generator (``signoff run signoff/vb_generator.toml --only drc,lvs``) flagged the two 100 um square decoupling plates against the kit's 5625 um2 limit of one MIM (MIM.g). Each is now two plates of 100 um by 50 um, in the schematic too, and the next run was clean of it. The stability rows at tt did not move (70.05 degrees and 0.214 %).
+
+Buried layer at the VB generator's well ties
+  The same run found NBL.a and NBL.b slivers at n-well ties placed at the edge of a well, where the tie's own buried layer stuck out of the one the deck derives from the well. Each well now extends 1.3 um past its ties, and the next run found none.
+
+Dummies kept by LVS
+  LVS of the VB generator counted one NMOS and three PMOS more than the schematic, because the dummies' gates sat on signal nets and so were not dropped as shorted devices. Each dummy's gate is now tied to its own rail, and LVS matches 31 devices and 8 ports.
+
+Small spacings in the VB generator
+  The first clean LVS run still found V1.c1 at vias on the ends of gate bars, Gat.b where M1's vref bar ran close to a dummy's gate, M2.b between two drain wires of net x, and M1.d on the gate bars of single-finger devices. The bars now run 0.16 um past their vias, M1's gate via sits mid-gate, the script's spacing check covers wires of the same net, and the single-finger bars are 0.36 um wide, and DRC was clean.
+
 Core bench without vdd
   ``signoff sim signoff/th_core.toml core --corner tt,ff_hot`` stopped with a sign-off error, because the core bench drives no vdd (th_core has no vdd pin) while the corners set it. The row core_gain now gives that reason, and the same command runs at both corners.
 
@@ -125,14 +143,16 @@ Conventional switch's logic on the rippled supply
   The conventional switch's drivers, hold-off NOR and pull-down cascode ran on vdd, whose 1 ohm feed the VB generator shares, so the ripple margin mixed driver-edge modulation with the recharge path. That logic now runs on vddclk and only XMT recharges from vdd. The ripple bench on the schematic core then read margins of 37.1 dB, 43.3 dB and 31.3 dB at tt, ss_cold and ff_hot, against 35.5 dB, 41.9 dB and 29.8 dB before, with the conventional spur unchanged.
 
 Pedestal sigma, extracted against schematic
-  With 30 fixed-seed samples at tt, the core-level pedestal bench read a sigma of 0.0374 mV on the extracted core and 0.160 mV on the schematic core (``signoff sim signoff/cutwell.toml pedestal --corner tt``, with and without ``--schematic``). The extraction splits Ms and Mb into single fingers of the same total width, and each finger draws its own threshold shift with the sigma expected for its size. cap_cmim mismatch is far too small to account for the difference. The device that sets it is not identified yet. Both views meet the 1 mV row, and the schematic core bench agrees with the whole-circuit bench (ratio 0.93).
+  With 30 fixed-seed samples at tt, the core-level pedestal bench read a sigma of 0.0374 mV on the extracted core and 0.160 mV on the schematic core (``signoff sim signoff/cutwell.toml pedestal --corner tt``, with and without ``--schematic``). Threshold draws that scale with area cannot explain this, because a device split into fingers draws the same total. The kit's MOS model draws its length and width offsets (2 nm and 4 nm, one sigma) once per instance whatever the width, so a multi-finger schematic device takes one offset on all its fingers, while the extraction splits it into single-finger instances that average them. ``make pedestal-offsets`` runs both views at tt with the kit's mismatch and with those two offsets set to zero by a later .param, which ngspice takes in place of the kit's: the schematic core read 0.161 mV and 0.0173 mV, and the extracted core 0.0513 mV and 0.0280 mV. The offsets therefore set nearly all of the schematic's sigma, and the row that the specification sets on schematic transistors is now judged on the schematic core, with the extracted core as a row of the project's own (pedestal_sigma_extracted).
 
 Benches that never used the corner's supply
   The first clean-clone run of ``.ci/run`` with the repaired benches stopped vgs_spread and pedestal_sigma with a sign-off error, because neither deck used {vdd}. The vgs deck stepped both supplies through fixed values only, and the core-level pedestal deck took VB from a fixed source. VB now starts at the corner's supplies in the vgs deck before the steps, and the pedestal deck takes VB from the VB generator on {vdd}, which settles in the operating point because that deck holds no latch. A first try that held the corner's supplies until 200 ns before the first measured track failed the vgs bench's own drift guard at ss_cold (VB moved by 0.61 mV over network A's tracks), so the corner's supplies now end 400 ns before it.
 
 VGS spread at ss_cold with the clock supply low
-  With vddclk stepped as well, the vgs bench reads a spread of 38.7 mV at ss_cold against the 40 mV row, with a vddclk term of 21.5 mV and an input term of 28.8 mV (``signoff sim signoff/cutwell.toml vgs --corner ss_cold,ff_hot``), where tt reads 12.9 mV and ff_hot 23.4 mV. The likely cause is that the NMOS which pull the use switch's gate towards the bottom plate (XMPS, XMPH) are gated at vddclk levels, so at -40 C and 1.08 V their overdrive above a bottom plate near 0.725 V is small and the gate drive falls at the top of the input range. The row is met with 1.3 mV to spare, and no change has been tried yet.
+  With vddclk stepped as well, the vgs bench read a spread of 38.7 mV at ss_cold against the 40 mV row, with a vddclk term of 21.5 mV and an input term of 28.8 mV (``signoff sim signoff/cutwell.toml vgs --corner ss_cold,ff_hot``), where tt read 12.9 mV and ff_hot 23.4 mV. The NMOS that pull the use switch's gate towards the bottom plate (XMPS, XMPH) were suspected. The cause was the slow turn-on of the next note: at vddclk = 1.08 V the switch had not finished turning on at mid-track, where the bench samples VGS. With the hold-off NOR repaired, the same bench read 18.6 mV at ss_cold with a vddclk term of 3.1 mV.
 
+VB settling guard read the refresh load
+  After the hold-off NOR was widened and the VB generator drawn, the vgs bench stopped at tt and ff_hot with 'VB moves by 0.55 mV over the tracks of network a' (``signoff sim signoff/cutwell.toml vgs --corner tt,ff_hot``). VB in the middle of a track depends on the input that the refreshing network served before, by 0.3 mV to 0.55 mV, and the guard took the spread over one network's tracks, which serve two inputs. The guard now compares the lead-in B track of each supply pair with the pair's last track, both served at mid-scale after an A track at mid-scale, with the same 0.5 mV bound. The same runs then read at most 0.37 mV, 0.25 mV and 0.40 mV at tt, ss_cold and ff_hot.
 
 Ripple bench's largest step
   The ripple bench cost about 22 core-minutes a corner in the clean-clone run of 9eba285, a third of CI's CPU time, with its largest timestep held at 0.2 ns. With the largest step at 0.5 ns, ``signoff sim signoff/cutwell.toml ripple --corner tt`` read spur_dbfs -114.09 dBFS, margin_db 35.13 dB, vb_ripple_mvpp 1.066 mV and floor_dbfs -140.4 dBFS, against -114.1 dBFS, 35.1 dB and 1.07 mV at 0.2 ns, in 15.1 CPU minutes. The bench now runs with the 0.5 ns step. The ripple edges (1 ns) and clock edges still set the step where they fall, because ngspice's truncation-error control shortens it there.
