@@ -11,7 +11,7 @@ XMN out in vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMPA mid a vddclk vddclk sg13_lv_pmos w=1u l=0.13u ng=1
 XMPB out b mid vddclk sg13_lv_pmos w=1u l=0.13u ng=1
 XMNA out a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMNB out b vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ; its input ld stops a threshold below vddclk, so it must outdrive the PMOS stack there
+XMNB out b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; its input ld stops a threshold below vddclk, so it must outdrive the PMOS stack there to release the plate early
 .ends boost_nor
 
 * boost network

@@ -168,3 +168,86 @@ Review of the plan for the drawn core, the model and the logic
      - moderate
      - Their agreement is judged by the 95 % band for two 30-sample sigmas, a ratio from 0.69 to 1.45.
      - ``make pedestal-whole`` and the pedestal bench at tt, recorded side by side in the README
+
+Review of the built design
+--------------------------
+
+The built design was read against its own runs after the clean-clone CI run of commit f8eb79e. Each finding was fixed at its cause, or is open with its attempts recorded.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - At ss_cold on the extracted core the switch's VGS came within 5 mV of its end-of-track value 11.5 ns after use rose, and at mid-track it had not finished, which set the vddclk term of the VGS spread (21.8 mV of 38.8 mV). The hold-off NOR read a clipped local node that stops a threshold below vddclk, so it held the bottom plate grounded for about 7 ns.
+     - major
+     - The NOR's NMOS on the clipped node is 2 um in place of 0.5 um. What is left is the use switch charging the gate node, whose width the idle-current row holds at ff_hot, so the 5 ns row is open with three recorded attempts.
+     - vgs bench, turn_on_ns at every corner (row switch_turn_on, open) and turn_on_band_ns; vgs_spread_mv and vddclk_term_mv (row vgs_spread); switch bench, idle_na (row switch_idle_current)
+   * - W2
+     - The sfdr deck at ss_cold with fixed-seed mismatch stopped on its second sample with 'timestep too small' at 0.84 ns on vdd, during the supply ramp.
+     - critical
+     - See the start-up entries of doc/failures.rst.
+     - ``make start-mismatch``; start-up bench with fixed-seed samples (row startup_mismatch)
+   * - W3
+     - pedestal_sigma was judged on the extracted core, which reads about a third of the schematic's sigma because the kit draws a MOS's length and width offsets once per instance and the extraction splits every multi-finger device.
+     - major
+     - The pedestal deck places both switch halves and the sampling network from their schematics. The extracted core keeps a row of the project's own with the same limit at tt.
+     - pedestal bench at every corner (row pedestal_sigma); pedestal_core bench at tt (row pedestal_sigma_extracted); ``make pedestal-offsets``, which sets the offsets to zero in both views
+   * - W4
+     - Both stress rows were pending whole, so a rise at tt or ss_cold would have passed CI unseen, with 23 mV to spare at ss_cold.
+     - major
+     - Each stress row is split into a row at tt and ss_cold, which gates CI, and a row at ff_hot, which stays pending with its three attempts recorded as out of reach.
+     - switch bench, stress_v (rows switch_stress and switch_stress_ff_hot); stress bench, stress_v (rows circuit_stress and circuit_stress_ff_hot)
+   * - W5
+     - The long Metal4 phase straps end on small gates, and the kit's antenna rules had never been run on the drawn core.
+     - moderate
+     - ``make antenna`` runs the kit's antenna deck on th_core and vb_generator in CI. Each gate-only strap now meets its gates through a Metal5 jumper.
+     - ``make antenna`` (0 violations), tests/test_antenna.py
+   * - W6
+     - The table above named clock_supply_term_mv for V1, while the vgs bench prints vddclk_term_mv.
+     - minor
+     - The name is corrected. Every other figure name in these tables was checked against the benches and scripts.
+     - this table
+
+Review of the plan for the margin at ss_cold and the drawn VB generator
+-----------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - Tian's probe sat inside the VB generator's schematic. Once the block is drawn, LVS refuses the ideal elements, the stability bench's probes find nothing in the extraction, and the two circuit faults patch a schematic that no bench simulates.
+     - critical
+     - The loop is broken at M2's gate into the ports loop_out and loop_in, which cutwell joins. The stability bench places the probe between them and places the listed wrapper vb_generator_schematic, so its rows stay on the schematic.
+     - stability bench (rows vb_phase_margin, vb_supply_slope) with faults vb_lag_capacitor and vb_well_on_vdd; loop bench on the extracted generator (signoff/vb_generator.toml, row loop_margin)
+   * - Q2
+     - A turn-on repair that kicks the gate further below vss could raise the stress at ss_cold, with 23 mV to spare, while both stress rows were pending whole.
+     - major
+     - The stress rows were split by corner before the network was changed.
+     - rows switch_stress and circuit_stress at tt and ss_cold
+   * - Q3
+     - A turn-on row timed against the switch's own mid-track value passes a switch that never turns on, and a schematic bench with bench edges does not see the extracted core's slower turn-on.
+     - major
+     - The row is read in the vgs bench on the extracted core against the end-of-track VGS, and prints 1000 ns where VGS never settles or ends below 0.6 V.
+     - vgs bench, turn_on_ns; tests/test_figures.py and tests/test_waveform.py, with a known exponential and a switch that stays low
+   * - Q4
+     - A start-up bench of a few hundred nanoseconds ends before VB settles at ss_cold, and does not rerun the failing draw.
+     - major
+     - The start-up bench runs long enough for VB to settle at ss_cold, within a stated CPU budget, and the failing draw is kept as a make target.
+     - start-up bench (row startup_mismatch); ``make start-mismatch``
+   * - Q5
+     - CI has read 124.7 to 181 core-minutes for the same work, and the plan adds start-up samples, a second pedestal bench, the antenna rules, the generator's checks and its extraction in four benches.
+     - moderate
+     - Each item is costed against the README's table of bench times, and the total is judged on a clean-clone run with nothing else running.
+     - the time that the clean-clone ``.ci/run`` prints

@@ -31,7 +31,7 @@ Idle use switch leakage
   The idle network's use switch leaked 4.4 nA at ff_hot with 2 um by 0.13 um (switch bench at ff_hot, idle_na). It is now 3 um by 0.5 um and reads 0.77 nA. A 2 um by 0.5 um switch lost the race against the local-node PMOS at the start of use and left the switch off at 0.725 V at tt.
 
 Slow turn-on at ss_cold
-  The vgs bench, once it timed the turn-on, read 11.46 ns at ss_cold from use's rise until VGS stays within 5 mV of its end-of-track value (``signoff sim signoff/cutwell.toml vgs --corner ss_cold``). A copy of the switch bench's deck at ss_cold that wrote the network's nodes showed the order. The local node l was up 2 ns after use rose, but its clipped copy ld stops a threshold below vddclk, about 0.55 V at -40 C, where the hold-off NOR's 0.5 um NMOS barely outdrives its PMOS stack. The NOR's output then fell over 7 ns, and XMGH held the bottom plate at vss all that time. The NMOS is now 4 um, and the same bench reads 7.18 ns at ss_cold, 7.54 ns at tt and 8.08 ns at ff_hot into the band. What is left is the use switch XMU charging the gate node, a time constant of about 1 ns, and XMU's width is held by the idle-current row at ff_hot. switch_turn_on stays open with three recorded attempts (doc/attempts).
+  The vgs bench, once it timed the turn-on, read 11.46 ns at ss_cold from use's rise until VGS stays within 5 mV of its end-of-track value (``signoff sim signoff/cutwell.toml vgs --corner ss_cold``). A copy of the switch bench's deck at ss_cold that wrote the network's nodes showed the order. The local node l was up 2 ns after use rose, but its clipped copy ld stops a threshold below vddclk, about 0.55 V at -40 C, where the hold-off NOR's 0.5 um NMOS barely outdrives its PMOS stack. The NOR's output then fell over 7 ns, and XMGH held the bottom plate at vss all that time. The NMOS is now 2 um, and the same bench reads 7.50 ns at ss_cold, 7.54 ns at tt and 8.06 ns at ff_hot into the band. What is left is the use switch XMU charging the gate node, a time constant of about 1 ns, and XMU's width is held by the idle-current row at ff_hot. switch_turn_on stays open with three recorded attempts (doc/attempts).
 
 Stress over start-up and run
   The stress bench, which places the blocks of cutwell in the deck as schematics, read stress_v of 1.404 V at ff_hot (``signoff sim signoff/cutwell.toml stress --corner ff_hot``). A run that wrote every node of the P half showed the pair and the instant. The largest is vddclk against the local boosted node l (XMLD1's gate to drain), 1.404 V at 1.727 us, in steady state at the end of a use phase near the top of the input range. When gnd_X rises, XMG pulls the bottom plate down by about 0.7 V in 0.1 ns, and the fall couples through XMI and XMLC onto l, which dips to -85 mV, and through XMGH onto the hold-off NOR's output, which dips to -70 mV. The next pairs are vddclk against the gate and against dn (XMD1), 1.381 V, because the turn-off charge of XMD2 kicks the gate to -35 mV to -60 mV while it floats between the fall of pd and the rise of use. Summed over the run, the pairs stay above 1.32 V for 0.2 us to 0.5 us, in short dips at every edge. The supply ramp sets none of them. circuit_stress stays open.
@@ -149,7 +149,7 @@ Benches that never used the corner's supply
   The first clean-clone run of ``.ci/run`` with the repaired benches stopped vgs_spread and pedestal_sigma with a sign-off error, because neither deck used {vdd}. The vgs deck stepped both supplies through fixed values only, and the core-level pedestal deck took VB from a fixed source. VB now starts at the corner's supplies in the vgs deck before the steps, and the pedestal deck takes VB from the VB generator on {vdd}, which settles in the operating point because that deck holds no latch. A first try that held the corner's supplies until 200 ns before the first measured track failed the vgs bench's own drift guard at ss_cold (VB moved by 0.61 mV over network A's tracks), so the corner's supplies now end 400 ns before it.
 
 VGS spread at ss_cold with the clock supply low
-  With vddclk stepped as well, the vgs bench read a spread of 38.7 mV at ss_cold against the 40 mV row, with a vddclk term of 21.5 mV and an input term of 28.8 mV (``signoff sim signoff/cutwell.toml vgs --corner ss_cold,ff_hot``), where tt read 12.9 mV and ff_hot 23.4 mV. The NMOS that pull the use switch's gate towards the bottom plate (XMPS, XMPH) were suspected. The cause was the slow turn-on of the next note: at vddclk = 1.08 V the switch had not finished turning on at mid-track, where the bench samples VGS. With the hold-off NOR repaired, the same bench read 18.6 mV at ss_cold with a vddclk term of 3.1 mV.
+  With vddclk stepped as well, the vgs bench read a spread of 38.7 mV at ss_cold against the 40 mV row, with a vddclk term of 21.5 mV and an input term of 28.8 mV (``signoff sim signoff/cutwell.toml vgs --corner ss_cold,ff_hot``), where tt read 12.9 mV and ff_hot 23.4 mV. The NMOS that pull the use switch's gate towards the bottom plate (XMPS, XMPH) were suspected. The cause was the slow turn-on of the next note: at vddclk = 1.08 V the switch had not finished turning on at mid-track, where the bench samples VGS. With the hold-off NOR repaired, the same bench read 18.4 mV at ss_cold with a vddclk term of 3.0 mV.
 
 VB settling guard read the refresh load
   After the hold-off NOR was widened and the VB generator drawn, the vgs bench stopped at tt and ff_hot with 'VB moves by 0.55 mV over the tracks of network a' (``signoff sim signoff/cutwell.toml vgs --corner tt,ff_hot``). VB in the middle of a track depends on the input that the refreshing network served before, by 0.3 mV to 0.55 mV, and the guard took the spread over one network's tracks, which serve two inputs. The guard now compares the lead-in B track of each supply pair with the pair's last track, both served at mid-scale after an A track at mid-scale, with the same 0.5 mV bound. The same runs then read at most 0.37 mV, 0.25 mV and 0.40 mV at tt, ss_cold and ff_hot.

@@ -467,7 +467,7 @@ def network_rows():
                 nmos("XMLD2", 2.0, 0.13, ["ld", "vss"], "useb"),
                 nmos("XMN", 0.5, 0.13, ["useb", "vss"], "use"),
                 nmos("XMNORC", 0.5, 0.13, ["hold", "vss"], "useb"),
-                nmos("XMNORD", 4.0, 0.13, ["vss", "hold"], "ld")],
+                nmos("XMNORD", 2.0, 0.13, ["vss", "hold"], "ld")],
                x0=ROWS_X)
     return [row0, row1, row2, row3]
 
