@@ -7,7 +7,7 @@ PYTHON ?= python3
 # Python with the klayout module, for the layout and the LU.b measurement
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: sim test pytest lock deps layout lub $(BENCHES) logic flow ripple-reltol model-speed generated clean supply-ripple plots datasheet
+.PHONY: sim test pytest lock deps layout lub $(BENCHES) logic flow ripple-reltol model-speed generated clean supply-ripple plots datasheet start-mismatch
 
 # Install the Python packages that the scripts and tests import
 deps:
@@ -34,6 +34,11 @@ model-speed: layout
 # Run the whole-circuit pedestal bench, 30 fixed-seed samples at tt, two at a time; CI does not run it
 pedestal-whole:
 	signoff sim config/pedestal_whole.toml pedestal --corner tt -j 2
+
+# Rerun the sfdr deck at ss_cold with its first two fixed-seed mismatch samples, three at a time; the
+# second sample once stopped at 0.84 ns of the clock supply's ramp. CI does not run it.
+start-mismatch: layout
+	signoff sim $(CONFIG) sfdr --corner ss_cold --samples 2 -j 3 --out build/start_mismatch
 
 # Measure the ripple that each supply may carry, at tt, two simulations at a time; CI does not run it
 supply-ripple: layout

@@ -3,10 +3,13 @@
 .include ../circuits/th_core.spice
 .param vref_v=0.27 step=20m tstep=500n tstop=800n
 
-* supplies; the clock supply ramps from zero so that the operating point finds no undecided latch
+* supplies
+* The clock supply ramps from zero, since the operating point fails with it up. It ramps over
+* 30 ns, so that no timestep carries the logic far through its threshold; over 2 ns, one step of
+* 0.2 V at ss_cold stopped a mismatch sample on 'timestep too small'.
 Vdd vdd_source 0 {vdd}
 Rdd vdd_source vdd 1
-Vddclk vddclk_source 0 pwl(0 0 2n {vddclk})
+Vddclk vddclk_source 0 pwl(0 0 30n {vddclk})
 Rddclk vddclk_source vddclk 1
 
 * references and bias

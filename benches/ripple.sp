@@ -2,13 +2,15 @@
 .include ../circuits/th_core.spice
 .param fin={29/64*20e6} fripple={119/64*20e6} vref_v=0.27 tstop=3.8u
 
-* rippled and quiet switch supplies, 100 mVpp square with 1 ns edges; the clock supply ramps from
-* zero so that the operating point finds no undecided latch
+* rippled and quiet switch supplies, 100 mVpp square with 1 ns edges
+* The clock supply ramps from zero, since the operating point fails with it up. It ramps over
+* 30 ns, so that no timestep carries the logic far through its threshold; over 2 ns, one step of
+* 0.2 V at ss_cold stopped a mismatch sample of the sfdr bench on 'timestep too small'.
 Vdd vdd_source 0 pulse({vdd-0.05} {vdd+0.05} 3n 1n 1n {0.5/fripple-1n} {1/fripple})
 Rdd vdd_source vdd 1
 Vdd_quiet vdd_quiet_source 0 {vdd}
 Rdd_quiet vdd_quiet_source vdd_quiet 1
-Vddclk vddclk_source 0 pwl(0 0 2n {vddclk})
+Vddclk vddclk_source 0 pwl(0 0 30n {vddclk})
 Rddclk vddclk_source vddclk 1
 
 * references and bias, one set for each copy

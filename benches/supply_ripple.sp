@@ -5,18 +5,20 @@
 .param vdd_ripple=0 vddclk_ripple=0
 
 * rippled supplies, square with 1 ns edges, peak-to-peak amplitudes vdd_ripple and vddclk_ripple
-* The clock supply ramps from zero so that the operating point finds no undecided latch. Its ripple
-* source sits in series with the ramp, so vddclk starts at minus half the ripple.
+* The clock supply ramps from zero, since the operating point fails with it up. It ramps over
+* 30 ns, so that no timestep carries the logic far through its threshold; over 2 ns, one step of
+* 0.2 V at ss_cold stopped a mismatch sample on 'timestep too small'.
+* The ripple source sits in series with the ramp, so vddclk starts at minus half the ripple.
 Vdd vdd_source 0 pulse({vdd-vdd_ripple/2} {vdd+vdd_ripple/2} 3n 1n 1n {0.5/fripple-1n} {1/fripple})
 Rdd vdd_source vdd 1
-Vddclk vddclk_ramp 0 pwl(0 0 2n {vddclk})
+Vddclk vddclk_ramp 0 pwl(0 0 30n {vddclk})
 Vddclk_ripple vddclk_source vddclk_ramp pulse({-vddclk_ripple/2} {vddclk_ripple/2} 3n 1n 1n {0.5/fripple-1n} {1/fripple})
 Rddclk vddclk_source vddclk 1
 
 * quiet supplies of the second copy
 Vdd_quiet vdd_quiet_source 0 {vdd}
 Rdd_quiet vdd_quiet_source vdd_quiet 1
-Vddclk_quiet vddclk_quiet_source 0 pwl(0 0 2n {vddclk})
+Vddclk_quiet vddclk_quiet_source 0 pwl(0 0 30n {vddclk})
 Rddclk_quiet vddclk_quiet_source vddclk_quiet 1
 
 * references and bias, one set for each copy

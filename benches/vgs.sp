@@ -12,10 +12,12 @@
 * both boost networks refresh at the new level. valid marks the measured tracks.
 
 * supplies
-* The clock supply ramps from zero so that the operating point finds no undecided latch.
+* The clock supply ramps from zero, since the operating point fails with it up. It ramps over
+* 30 ns, so that no timestep carries the logic far through its threshold; over 2 ns, one step of
+* 0.2 V at ss_cold stopped a mismatch sample on 'timestep too small'.
 Vdd vdd_source 0 pwl(0 {vdd} 240n {vdd} 241n 1.2 840n 1.2 841n 1.08 1540n 1.08 1541n 1.32)
 Rdd vdd_source vdd 1
-Vddclk vddclk_source 0 pwl(0 0 2n {vddclk} 240n {vddclk} 241n 1.2 840n 1.2 841n 1.08 1240n 1.08 1241n 1.32 1940n 1.32 1941n 1.08)
+Vddclk vddclk_source 0 pwl(0 0 30n {vddclk} 240n {vddclk} 241n 1.2 840n 1.2 841n 1.08 1240n 1.08 1241n 1.32 1940n 1.32 1941n 1.08)
 Rddclk vddclk_source vddclk 1
 
 * references and bias
