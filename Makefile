@@ -2,7 +2,7 @@
 
 CORNER ?= tt
 CONFIG = signoff/cutwell.toml
-BENCHES = function sfdr ripple vgs pedestal stability clocks switch stress model
+BENCHES = function sfdr ripple vgs pedestal stability clocks switch stress model startup
 PYTHON ?= python3
 # Python with the klayout module, for the layout and the LU.b measurement
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)

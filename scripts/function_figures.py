@@ -16,19 +16,34 @@ from cutwell.waveform import crossings, figure, read_table, sample, settling_tim
 VB_READ_BEFORE = 0.2e-9
 
 
-def startup(table, tolerance):
-    """From both supplies at 90 % to VB settled, with VB read at the end of every refresh."""
+def supplies_up(table):
+    """The instant at which the later of vdd and vddclk first reaches 90 % of its final value."""
     ready = []
     for supply in ("v(vdd)", "v(vddclk)"):
         rising = crossings(table["time"], table[supply], 0.9 * table[supply][-1], rising=True)
         if not rising.size:
             raise MeasureError(f"{supply} never reaches 90 %")
         ready.append(rising[0])
-    level = 0.5 * table["v(vddclk)"][-1]
-    ends = np.sort(np.concatenate([crossings(table["time"], table[phase], level, rising=True) for phase in ("refb_a", "refb_b")]))
-    ends = ends[ends - VB_READ_BEFORE > max(ready)]
-    values = sample(table["time"], table["vb"], ends - VB_READ_BEFORE)
-    return settling_time(ends, values, tolerance) - max(ready)
+    return max(ready)
+
+
+def refresh_ends(table, phase, after):
+    """The ends of one network's refreshes (rises of its refb phase) later than after."""
+    ends = crossings(table["time"], table[phase], 0.5 * table["v(vddclk)"][-1], rising=True)
+    return ends[ends - VB_READ_BEFORE > after]
+
+
+def vb_at_refresh_ends(table):
+    """The ends of both networks' refreshes after the supplies are up, and VB read just before each."""
+    up = supplies_up(table)
+    ends = np.sort(np.concatenate([refresh_ends(table, phase, up) for phase in ("refb_a", "refb_b")]))
+    return up, ends, sample(table["time"], table["vb"], ends - VB_READ_BEFORE)
+
+
+def startup(table, tolerance):
+    """From both supplies at 90 % to VB settled, with VB read at the end of every refresh."""
+    up, ends, values = vb_at_refresh_ends(table)
+    return settling_time(ends, values, tolerance) - up
 
 
 def ready_rise(table):
