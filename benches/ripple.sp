@@ -4,7 +4,7 @@
 
 * rippled and quiet switch supplies, 100 mVpp square with 1 ns edges
 * The clock supply ramps from zero, since the operating point fails with it up. It ramps over
-* 30 ns, so that no timestep carries the logic far through its threshold; over 2 ns, one step of
+* 30 ns, so that no timestep carries the logic far through its threshold. Over 2 ns, one step of
 * 0.2 V at ss_cold stopped a mismatch sample of the sfdr bench on 'timestep too small'.
 Vdd vdd_source 0 pulse({vdd-0.05} {vdd+0.05} 3n 1n 1n {0.5/fripple-1n} {1/fripple})
 Rdd vdd_source vdd 1

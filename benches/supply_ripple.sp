@@ -6,7 +6,7 @@
 
 * rippled supplies, square with 1 ns edges, peak-to-peak amplitudes vdd_ripple and vddclk_ripple
 * The clock supply ramps from zero, since the operating point fails with it up. It ramps over
-* 30 ns, so that no timestep carries the logic far through its threshold; over 2 ns, one step of
+* 30 ns, so that no timestep carries the logic far through its threshold. Over 2 ns, one step of
 * 0.2 V at ss_cold stopped a mismatch sample on 'timestep too small'.
 * The ripple source sits in series with the ramp, so vddclk starts at minus half the ripple.
 Vdd vdd_source 0 pulse({vdd-vdd_ripple/2} {vdd+vdd_ripple/2} 3n 1n 1n {0.5/fripple-1n} {1/fripple})

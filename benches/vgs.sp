@@ -13,7 +13,7 @@
 
 * supplies
 * The clock supply ramps from zero, since the operating point fails with it up. It ramps over
-* 30 ns, so that no timestep carries the logic far through its threshold; over 2 ns, one step of
+* 30 ns, so that no timestep carries the logic far through its threshold. Over 2 ns, one step of
 * 0.2 V at ss_cold stopped a mismatch sample on 'timestep too small'.
 Vdd vdd_source 0 pwl(0 {vdd} 240n {vdd} 241n 1.2 840n 1.2 841n 1.08 1540n 1.08 1541n 1.32)
 Rdd vdd_source vdd 1
