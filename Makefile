@@ -2,12 +2,12 @@
 
 CORNER ?= tt
 CONFIG = signoff/cutwell.toml
-BENCHES = function sfdr ripple vgs pedestal pedestal_core stability clocks switch stress model
+BENCHES = function sfdr ripple vgs pedestal pedestal_core stability clocks switch stress model startup
 PYTHON ?= python3
 # Python with the klayout module, for the layout and the LU.b measurement
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: sim test pytest lock deps layout lub $(BENCHES) logic flow ripple-reltol model-speed generated clean supply-ripple plots datasheet pedestal-whole pedestal-offsets
+.PHONY: sim test pytest lock deps layout lub $(BENCHES) logic flow ripple-reltol model-speed generated clean supply-ripple plots datasheet pedestal-whole pedestal-offsets start-mismatch
 
 # Install the Python packages that the scripts and tests import
 deps:
@@ -39,6 +39,11 @@ pedestal-whole:
 pedestal-offsets: layout
 	signoff sim signoff/cutwell.toml pedestal pedestal_core --corner tt --samples 30 -j 2 --out build/pedestal_offsets/kit
 	signoff sim config/pedestal_offsets.toml pedestal pedestal_core --corner tt --samples 30 -j 2 --out build/pedestal_offsets/zero
+
+# Rerun the sfdr deck at ss_cold with its first two fixed-seed mismatch samples, three at a time; the
+# second sample once stopped at 0.84 ns of the clock supply's ramp. CI does not run it.
+start-mismatch: layout
+	signoff sim $(CONFIG) sfdr --corner ss_cold --samples 2 -j 3 --out build/start_mismatch
 
 # Measure the ripple that each supply may carry, at tt, two simulations at a time; CI does not run it
 supply-ripple: layout
