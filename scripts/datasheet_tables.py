@@ -8,10 +8,10 @@ import sys
 from pathlib import Path
 
 from cutwell import MeasureError
-from cutwell.values import extracted, largest_within, log_figures, number, read_values, spec_rows, split_where
+from cutwell.values import extracted_cells, largest_within, log_figures, number, read_values, spec_rows, split_where
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
-CONFIGS = ("signoff/cutwell.toml", "signoff/th_core.toml", "config/supply_ripple.toml")
+CONFIGS = ("signoff/cutwell.toml", "signoff/th_core.toml", "signoff/vb_generator.toml", "config/supply_ripple.toml")
 FIGURE_FIELDS = ["run", "figure", "where", "value", "unit", "view"]
 
 # Benches whose runs simulate no netlist of their own
@@ -28,6 +28,7 @@ EXTRAS = {
     "vgs.input_term_mv": ("mV", "max"),
     "vgs.supply_term_mv": ("mV", "max"),
     "vgs.vddclk_term_mv": ("mV", "max"),
+    "vgs.turn_on_band_ns": ("ns", "max"),
 }
 
 # Lines of each generated table: parameter, condition, row (or rows sharing a figure) or extra, decimals
@@ -40,8 +41,11 @@ TABLES = {
         ("Largest bin that is no harmonic", "as above, harmonics up to the 9th", "sfdr.floor_dbc", 1),
         ("Supply current, vdd and vddclk", "20 MS/s, full-scale input", "supply_current", 1),
         ("Pedestal offset, sigma, input-referred", "30 fixed-seed mismatch samples, before trim", "pedestal_sigma", 4),
+        ("Pedestal offset, sigma, drawn core", "as above", "pedestal_sigma_extracted", 4),
         ("Gain of th_core alone", "20 mV step, bench phases, VB at 0.78 V", "core_gain", 3),
         ("Start-up time", "supplies at 90 % to VB settled within 1 mV", "startup", 2),
+        ("Start-up time under mismatch", "3 fixed-seed samples, run with vb_en", "startup_spread", 2),
+        ("VB after start-up under mismatch", "as above", "startup_vb", 3),
     ],
     "ripple": [
         ("Ripple spur at the hold node", "100 mVpp square ripple on vdd at 37.19 MHz", "ripple_spur", 1),
@@ -56,8 +60,11 @@ TABLES = {
         ("VGS spread, input term", "0.275 V to 0.725 V at fixed supplies", "vgs.input_term_mv", 1),
         ("VGS spread, vdd term", "1.08 V to 1.32 V", "vgs.supply_term_mv", 1),
         ("VGS spread, vddclk term", "1.08 V to 1.32 V", "vgs.vddclk_term_mv", 1),
+        ("Switch turn-on", "use's rise to VGS within 5 mV of its end-of-track value, at least 0.6 V", "switch_turn_on", 2),
+        ("Switch turn-on into its band", "as above, whatever VGS ends at", "vgs.turn_on_band_ns", 2),
         ("VB generator phase margin", "worst of 0, 10 and 40 uA load", "vb_phase_margin", 1),
         ("dVB/dvdd at DC", "vdd 1.0 V to 1.4 V, worst load", "vb_supply_slope", 2),
+        ("Phase margin of the drawn VB generator", "40 uA load", "loop_margin", 1),
     ],
     "clock": [
         ("Non-overlap of p1 and p2", "smaller of the two gaps", "clock_nonoverlap", 2),
@@ -66,8 +73,8 @@ TABLES = {
         ("Refresh to use margin", "least gap between a network's refresh and use edges", "clock_refresh_margin", 2),
     ],
     "stress": [
-        ("Largest voltage across a boost-network device", "whole circuit, start-up and run", "circuit_stress", 3),
-        ("Largest voltage across a boost-network device", "switch bench", "switch_stress", 3),
+        ("Largest voltage across a boost-network device", "whole circuit, start-up and run", ("circuit_stress", "circuit_stress_ff_hot"), 3),
+        ("Largest voltage across a boost-network device", "switch bench", ("switch_stress", "switch_stress_ff_hot"), 3),
         ("Idle use switch current", "whole circuit, mean over two input periods", "circuit_idle_current", 4),
         ("Idle use switch current", "switch bench, 0.725 V input", "switch_idle_current", 4),
         ("On-resistance, conventional over Cutwell", "0.5 V input", ("conventional_ron_match_low", "conventional_ron_match_high"), 3),
@@ -137,7 +144,8 @@ def view(spec, bench, corner):
     folders = run_folders(spec, bench, corner)
     if not folders:
         raise MeasureError(f"{spec} has no run of bench {bench} at {corner}")
-    return "extracted core" if any(extracted(folder) for folder in folders) else "schematic"
+    cells = sorted({cell for folder in folders for cell in extracted_cells(folder)})
+    return "extracted " + " and ".join(cells) if cells else "schematic"
 
 
 def collect(specs, rows, run):
@@ -197,7 +205,12 @@ def limit_of(rows, names):
         upper = row.get("max", upper)
         unit = row.get("unit", unit)
         stretch = stretch or row.get("stretch", False)
-        corners = row.get("corners", corners)
+        if "corners" in row:
+            corners = [corner for corner in CORNERS if corner in row["corners"] or corner in (corners or [])]
+        else:
+            corners = list(CORNERS)
+    if corners == list(CORNERS):
+        corners = None
     return lower, upper, unit, stretch, corners
 
 
@@ -260,7 +273,8 @@ def table_lines(lines, records, rows):
         else:
             lower, upper, unit, stretch, corners = limit_of(rows, names)
             direction = None
-        own = [record for record in records if record["figure"] == names[0] and (corners is None or record["corner"] in corners)]
+        own = [record for record in records if record["figure"] in names
+               and record["corner"] in (rows.get(record["figure"], {}).get("corners") or corners or CORNERS)]
         worst = worst_by_corner(own, lower, upper, direction)
         values = [worst[corner] for corner in CORNERS if corner in worst]
         typical = number_text(worst["tt"], decimals) if "tt" in worst else ""

@@ -56,10 +56,19 @@ def test_line_gives_min_typ_max_over_the_corners(rows):
 
 
 def test_line_names_the_corner_that_misses(rows):
-    print("a stress of 1.404 V at ff_hot against 1.32 V is missed there")
-    found = [record("circuit_stress", "tt", 1.274), record("circuit_stress", "ss_cold", 1.287), record("circuit_stress", "ff_hot", 1.404)]
-    line = cells(tables.table_lines([("stress", "", "circuit_stress", 3)], found, rows)[2])
-    assert line[3:8] == ["1.274", "1.274", "1.404", "V", "missed at ff_hot"]
+    print("a stress of 1.404 V at ff_hot against 1.32 V, in a row of its own, is missed there")
+    found = [record("circuit_stress", "tt", 1.274), record("circuit_stress", "ss_cold", 1.287),
+             record("circuit_stress_ff_hot", "ff_hot", 1.404)]
+    line = cells(tables.table_lines([("stress", "", ("circuit_stress", "circuit_stress_ff_hot"), 3)], found, rows)[2])
+    assert line[2:8] == ["<= 1.32", "1.274", "1.274", "1.404", "V", "missed at ff_hot"]
+
+
+def test_line_of_a_row_split_by_corner_keeps_each_rows_corners(rows):
+    print("a value of a row split by corner outside that row's corners is left out")
+    found = [record("circuit_stress", "tt", 1.274), record("circuit_stress_ff_hot", "ff_hot", 1.300),
+             record("circuit_stress", "ff_hot", 1.5)]
+    line = cells(tables.table_lines([("stress", "", ("circuit_stress", "circuit_stress_ff_hot"), 3)], found, rows)[2])
+    assert line[3:8] == ["1.274", "1.274", "1.300", "V", "met"]
 
 
 def test_line_of_a_typical_row_and_of_a_row_with_no_figure(rows):
@@ -138,7 +147,7 @@ def test_collect_reads_rows_extras_and_views(tmp_path, rows):
     spec_folder(tmp_path / "spec", extracted=True)
     found = {(item["figure"], item["where"]): item for item in tables.collect([tmp_path / "spec"], rows, "run A")}
     assert found[("sfdr", "tt")]["value"] == 91.5
-    assert found[("sfdr", "tt")]["view"] == "extracted core"
+    assert found[("sfdr", "tt")]["view"] == "extracted th_core"
     assert found[("vb_phase_margin", "tt iload=40u")]["view"] == "schematic"
     assert found[("core_gain", "tt")]["view"] == "extracted"
     assert found[("sfdr.floor_dbc", "tt")]["value"] == -110.5

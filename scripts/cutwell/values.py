@@ -68,12 +68,18 @@ def log_figures(folder, names=None):
     return found
 
 
-def extracted(folder):
-    """Whether a run simulated a cell extracted from its layout."""
+def extracted_cells(folder):
+    """Names of the cells that a run simulated from their layout's extraction, in the order of its cells file."""
     cells = Path(folder) / "cells.spice"
     if not cells.is_file():
         raise MeasureError(f"{folder} has no cells.spice, so its view is unknown")
-    return any("extracted by" in line for line in cells.read_text(errors="replace").splitlines() if line.startswith("*"))
+    return [line[1:].split(",")[0].strip() for line in cells.read_text(errors="replace").splitlines()
+            if line.startswith("*") and "extracted by" in line]
+
+
+def extracted(folder):
+    """Whether a run simulated a cell extracted from its layout."""
+    return bool(extracted_cells(folder))
 
 
 def spec_rows(config, root=None):
