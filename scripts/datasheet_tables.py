@@ -44,7 +44,7 @@ TABLES = {
         ("Pedestal offset, sigma, drawn core", "as above", "pedestal_sigma_extracted", 4),
         ("Gain of th_core alone", "20 mV step, bench phases, VB at 0.78 V", "core_gain", 3),
         ("Start-up time", "supplies at 90 % to VB settled within 1 mV", "startup", 2),
-        ("Start-up time under mismatch", "3 fixed-seed samples, run with vb_en", "startup_spread", 2),
+        ("Start-up time under mismatch", "2 fixed-seed samples, run with vb_en", "startup_spread", 2),
         ("VB after start-up under mismatch", "as above", "startup_vb", 3),
     ],
     "ripple": [

@@ -108,7 +108,7 @@ Signal path:
 | Pedestal offset, sigma, drawn core | as above | <= 1, tt |  |  |  | mV | no figure |  |  |
 | Gain of th_core alone | 20 mV step, bench phases, VB at 0.78 V | >= 0.6 | 0.648 | 0.650 | 0.651 |  | met | extracted | CI 999b522 |
 | Start-up time | supplies at 90 % to VB settled within 1 mV | <= 2 | 1.19 | 1.34 | 1.50 | us | met | extracted core | CI 999b522 |
-| Start-up time under mismatch | 3 fixed-seed samples, run with vb_en | 0.6 to 1.75, ss_cold |  |  |  | us | no figure |  |  |
+| Start-up time under mismatch | 2 fixed-seed samples, run with vb_en | 0.6 to 1.75, ss_cold |  |  |  | us | no figure |  |  |
 | VB after start-up under mismatch | as above | 0.65 to 1.03, ss_cold |  |  |  | V | no figure |  |  |
 <!-- end of table signal -->
 
