@@ -155,7 +155,7 @@ VGS spread at ss_cold with the clock supply low
   With vddclk stepped as well, the vgs bench read a spread of 38.7 mV at ss_cold against the 40 mV row, with a vddclk term of 21.5 mV and an input term of 28.8 mV (``signoff sim signoff/cutwell.toml vgs --corner ss_cold,ff_hot``), where tt read 12.9 mV and ff_hot 23.4 mV. The NMOS that pull the use switch's gate towards the bottom plate (XMPS, XMPH) were suspected. The cause was the slow turn-on of the next note: at vddclk = 1.08 V the switch had not finished turning on at mid-track, where the bench samples VGS. With the hold-off NOR repaired, the same bench read 18.4 mV at ss_cold with a vddclk term of 3.0 mV.
 
 VB settling guard read the refresh load
-  After the hold-off NOR was widened and the VB generator drawn, the vgs bench stopped at tt and ff_hot with 'VB moves by 0.55 mV over the tracks of network a' (``signoff sim signoff/cutwell.toml vgs --corner tt,ff_hot``). VB in the middle of a track depends on the input that the refreshing network served before, by 0.3 mV to 0.55 mV, and the guard took the spread over one network's tracks, which serve two inputs. The guard now compares the lead-in B track of each supply pair with the pair's last track, both served at mid-scale after an A track at mid-scale, with the same 0.5 mV bound. The same runs then read at most 0.37 mV, 0.25 mV and 0.40 mV at tt, ss_cold and ff_hot.
+  After the hold-off NOR was widened and the VB generator drawn, the vgs bench stopped at tt and ff_hot with 'VB moves by 0.55 mV over the tracks of network a' (``signoff sim signoff/cutwell.toml vgs --corner tt,ff_hot``). VB in the middle of a track depends on the input that the refreshing network served before, by 0.3 mV to 0.55 mV, and the guard took the spread over one network's tracks, which serve two inputs. The guard now compares the lead-in B track of each supply pair with the pair's last track, both served at mid-scale after an A track at mid-scale, with the same 0.5 mV bound. The same runs then read at most 0.37 mV, 0.25 mV and 0.40 mV at tt, ss_cold and ff_hot. The next clean-clone run (commit 92a3119), whose deck ramped vddclk over 30 ns, stopped at ss_cold with VB moving by 0.68 mV over the first supply pair, because VB was still settling from its start-up there (1.5 us at ss_cold). The deck now holds the corner's supplies 400 ns longer before the first pair, and ``signoff sim signoff/cutwell.toml vgs --corner ss_cold,tt`` read at most 0.35 mV and 0.34 mV.
 
 Ripple bench's largest step
   The ripple bench cost about 22 core-minutes a corner in the clean-clone run of 9eba285, a third of CI's CPU time, with its largest timestep held at 0.2 ns. With the largest step at 0.5 ns, ``signoff sim signoff/cutwell.toml ripple --corner tt`` read spur_dbfs -114.09 dBFS, margin_db 35.13 dB, vb_ripple_mvpp 1.066 mV and floor_dbfs -140.4 dBFS, against -114.1 dBFS, 35.1 dB and 1.07 mV at 0.2 ns, in 15.1 CPU minutes. The bench now runs with the 0.5 ns step. The ripple edges (1 ns) and clock edges still set the step where they fall, because ngspice's truncation-error control shortens it there.

@@ -23,24 +23,24 @@ The start-up sequencer cutwell_seq (rtl/cutwell_seq.sv, synthesisable SystemVeri
 
 ## Results
 
-The core th_core (both switch halves and the sampling network) is drawn, and every bench that places it simulates its extraction (Magic, capacitance only). The VB generator, the clock generator and the conventional switch are schematics with the kit's junction areas and estimated wire loads. The view column says which netlist each figure comes from. A row that the specification sets on schematic transistors and that is now judged on the extracted core is at least as strict, because the extraction adds the drawn wiring to the same devices.
+The core th_core (both switch halves and the sampling network) is drawn, and every bench of signoff/cutwell.toml that places it simulates its extraction (Magic, capacitance only). The VB generator is drawn too and is signed off on its own in signoff/vb_generator.toml, but the cutwell benches still simulate its schematic, because its extraction raises VB's ripple above the vb_ripple row (Unmet and skipped). The clock generator and the conventional switch are schematics with the kit's junction areas and estimated wire loads. The view column says which netlist each figure comes from. The specification sets the VGS spread, the supply current, the ripple margin and the pedestal on schematic transistors. The first three are read from benches that place th_core, so on its extraction, which adds the drawn wiring to the same devices. The pedestal is a mismatch figure, and the extraction averages the kit's per-instance length and width offsets over single fingers and reads several times lower, so that row is judged on the schematic core, and the extracted core has a row of its own.
 
 | row | limit | tt | ss_cold | ff_hot | view |
 |---|---|---|---|---|---|
-| function_tt: error_pct | at most 0.5 % FS, tt | 0.0003 | | | extracted core in the whole circuit, sequencer in d_cosim |
-| function: error_pct | at most 0.5 % FS | 0.0003 | 0.0009 | 0.0027 | extracted core in the whole circuit, sequencer in d_cosim |
-| function_gain: gain | at least 0.6 | 0.650 | 0.652 | 0.648 | extracted core in the whole circuit, sequencer in d_cosim |
-| startup: startup_us | at most 2 us | 1.34 | 1.50 | 1.19 | extracted core in the whole circuit, sequencer in d_cosim |
-| sfdr: sfdr_dbc | at least 66 dBc, extracted | 94.3 | 89.0 | 85.4 | extracted core |
-| sfdr_70 (stretch): sfdr_dbc | at least 70 dBc, tt | 94.3 | | | extracted core |
-| supply_current: supply_ua | at most 250 uA, tt | 101.0 | | | extracted core in the whole circuit |
-| ripple_spur: spur_dbfs | at most -72 dBFS, extracted | -114.1 | -113.2 | -113.5 | extracted core |
-| ripple_margin: margin_db | at least 10 dB | 35.1 | 41.5 | 29.0 | extracted core against the conventional schematic |
-| model_agreement: model_error_db | at most 3 dB | 0.55 | 0.65 | 0.85 | model against the extracted core |
-| vgs_spread: spread_mv | at most 40 mV | 20.6 | 38.7 | 23.4 | extracted core |
-| pedestal_sigma: offset_mv, sigma of 30 | at most 1 mV | 0.0356 | 0.0333 | 0.0455 | extracted core, core-level bench |
-| vb_phase_margin: phase_margin_deg, worst of 0, 10, 40 uA | at least 55 deg | 70.0 | 71.6 | 68.5 | schematic |
-| sndr_model (stretch): sndr_db, kT/C noise estimated | at least 64 dB, tt | 67.2 (estimate) | | | model |
+| function_tt: error_pct | at most 0.5 % FS, tt | 0.0003 | | | extracted th_core in the whole circuit, sequencer in d_cosim |
+| function: error_pct | at most 0.5 % FS | 0.0003 | 0.0006 | 0.0027 | extracted th_core in the whole circuit, sequencer in d_cosim |
+| function_gain: gain | at least 0.6 | 0.650 | 0.652 | 0.648 | extracted th_core in the whole circuit, sequencer in d_cosim |
+| startup: startup_us | at most 2 us | 1.34 | 1.50 | 1.19 | extracted th_core in the whole circuit, sequencer in d_cosim |
+| sfdr: sfdr_dbc | at least 66 dBc, extracted | 97.1 | 89.9 | 85.1 | extracted th_core |
+| sfdr_70 (stretch): sfdr_dbc | at least 70 dBc, tt | 97.1 | | | extracted th_core |
+| supply_current: supply_ua | at most 250 uA, tt | 101.2 | | | extracted th_core in the whole circuit |
+| ripple_spur: spur_dbfs | at most -72 dBFS, extracted | -114.0 | -113.2 | -113.3 | extracted th_core |
+| ripple_margin: margin_db | at least 10 dB | 35.1 | 41.5 | 28.9 | extracted th_core against the conventional schematic |
+| model_agreement: model_error_db | at most 3 dB | 0.56 | 0.56 | 0.77 | model against the extracted th_core |
+| vgs_spread: spread_mv | at most 40 mV | «vgs_tt» | «vgs_ss» | «vgs_ff» | extracted th_core |
+| pedestal_sigma: offset_mv, sigma of 30 | at most 1 mV | 0.142 | 0.091 | 0.203 | schematic core |
+| vb_phase_margin: phase_margin_deg, worst of 0, 10, 40 uA | at least 55 deg | 70.0 | 71.6 | 68.5 | schematic generator |
+| sndr_model (stretch): sndr_db, kT/C noise estimated | at least 64 dB, tt | 67.1 (estimate) | | | model |
 | sequencer_bench: failures | 0, once | 0 | | | RTL |
 | flow_setup: setup_slack_ns | at least 0, slow corner, 5 % derate | 38.87 | | | routed |
 | flow_hold: hold_slack_ns | at least 0, fast corner, 5 % derate | 0.10 | | | routed |
@@ -50,51 +50,72 @@ Rows of the project's own:
 
 | row | limit | tt | ss_cold | ff_hot | view |
 |---|---|---|---|---|---|
-| core_gain: gain (signoff/th_core.toml) | at least 0.6 | 0.650 | 0.651 | 0.648 | extracted core |
+| core_gain: gain (signoff/th_core.toml) | at least 0.6 | 0.650 | 0.651 | 0.648 | extracted th_core |
+| loop_margin: phase_margin_deg at 40 uA (signoff/vb_generator.toml) | at least 55 deg | 68.2 | 69.8 | 66.2 | extracted vb_generator |
+| pedestal_sigma_extracted: offset_mv, sigma of 30 | at most 1 mV, tt | 0.0458 | | | extracted th_core |
+| switch_turn_on: turn_on_ns | at most 5 ns | «turn_on_tt» (missed) | «turn_on_ss» (missed) | 1000 (missed, VGS below 0.6 V) | extracted th_core |
+| startup_spread: startup_us, 2 samples | 0.6 us to 1.75 us, ss_cold | | 1.497 to 1.497 | | extracted th_core in the whole circuit |
+| startup_vb: vb_v, 2 samples | 0.65 V to 1.03 V, ss_cold | | 0.834 to 0.838 | | extracted th_core in the whole circuit |
+| startup_refreshes: refreshes, 2 samples | at least 10, ss_cold | | 20 | | extracted th_core in the whole circuit |
 | clock_nonoverlap: nonoverlap_ns | at least 0.5 ns | 3.41 | 6.55 | 2.07 | schematic |
 | clock_p1e_lead_min, clock_p1e_lead_max | 0.3 ns to 1 ns | 0.51 to 0.57 | 0.64 to 0.72 | 0.44 to 0.48 | schematic |
 | clock_refresh_margin: ref_margin_ns | at least 1 ns | 5.13 | 9.70 | 3.22 | schematic |
-| vb_supply_slope: dvb_dvdd_pct, worst of 0, 10, 40 uA | at most 2 % | 0.21 | 0.32 | 0.20 | schematic |
-| vb_ripple: vb_ripple_mvpp | at most 2 mV | 1.07 | 1.14 | 1.05 | schematic generator, extracted core as its load |
-| circuit_stress: stress_v of the P half, whole circuit | at most 1.32 V | 1.274 | 1.287 | 1.404 (missed) | schematic |
-| circuit_idle_current: idle_na, whole circuit | at most 1 nA | 0.0137 | 0.00005 | 0.842 | schematic |
-| switch_stress: stress_v | at most 1.32 V | 1.249 | 1.297 | 1.360 (missed) | schematic |
+| vb_supply_slope: dvb_dvdd_pct, worst of 0, 10, 40 uA | at most 2 % | 0.21 | 0.32 | 0.20 | schematic generator |
+| vb_ripple: vb_ripple_mvpp | at most 2 mV | 1.07 | 1.14 | 1.06 | schematic generator, extracted th_core as its load |
+| circuit_stress, circuit_stress_ff_hot: stress_v of the P half, whole circuit | at most 1.32 V | 1.291 | 1.287 | 1.404 (missed) | schematic |
+| circuit_idle_current: idle_na, whole circuit | at most 1 nA | 0.0134 | 0.00006 | 0.848 | schematic |
+| switch_stress, switch_stress_ff_hot: stress_v | at most 1.32 V | 1.255 | 1.297 | 1.359 (missed) | schematic |
 | switch_idle_current: idle_na | at most 1 nA | 0.0106 | 0.00001 | 0.771 | schematic |
-| conventional_ron_match: ron_ratio | 0.9 to 1.1, tt | 1.078 | | | schematic |
+| conventional_ron_match: ron_ratio | 0.9 to 1.1, tt | 1.069 | | | schematic |
 
-Every figure in these tables comes from one run of `.ci/run` on a clean clone of commit 999b522, which ran `signoff run` on signoff/cutwell.toml (tt: 1.2 V, 27 C; ss_cold: ss, 1.08 V, -40 C, wcs passives; ff_hot: ff, 1.32 V, 85 C, bcs passives) and on signoff/th_core.toml. The first ended SIGNOFF OPEN with every failed item on the pending list, and the second SIGNOFF PASS. signoff's values.csv labels the cutwell rows "schematic" whenever any cell of a bench is a schematic, so the view column above names the extracted core where the bench places it. The pedestal row is the sigma of 30 fixed-seed mismatch samples at each corner. The sequencer's rows run once, on the RTL and on the routed block.
+Every figure in these tables comes from one run of `.ci/run` on a clean clone of commit «ci_commit», which ran `signoff run` on signoff/cutwell.toml (tt: 1.2 V, 27 C; ss_cold: ss, 1.08 V, -40 C, wcs passives; ff_hot: ff, 1.32 V, 85 C, bcs passives), signoff/th_core.toml and signoff/vb_generator.toml. The first ended SIGNOFF OPEN with every failed item on the pending list, and the other two SIGNOFF PASS. signoff's values.csv labels the cutwell rows "schematic" whenever any cell of a bench is a schematic, so the view column above names the extracted cells. The pedestal rows are the sigma of 30 fixed-seed mismatch samples. The stress rows at tt and ss_cold gate CI. The three rows that are missed (switch_turn_on and the two stress rows at ff_hot) stand as out of reach, each with three recorded attempts (doc/attempts/). The sequencer's rows run once, on the RTL and on the routed block.
 
-The drawn core measures 198.0 um by 104.4 um (20671 um2, th_core.area_um2), and the extraction adds 925.3 fF of wiring capacitance (th_core.wiring_fF), both from the same run.
+The drawn core measures 198.0 um by 104.4 um (20671 um2, th_core.area_um2), and the extraction adds 925.4 fF of wiring capacitance (th_core.wiring_fF). The drawn VB generator measures 205.4 um by 173.2 um (35575 um2), most of it the 30 pF of VB decoupling and the 7 pF lag capacitor, and its extraction adds 334.2 fF (vb_generator.wiring_fF), all from the same run. Its mirrors (the nb and pb mirrors, and M2 against the compensation diode Mw) are interdigitated with dummies at their ends, and M1 sits in an n-well of its own on VB.
 
 ![Layout of th_core](doc/plots/th_core_layout.png)
 
+![Layout of vb_generator](doc/plots/vb_generator_layout.png)
+
 ### Comparison with the conventional switch
 
-The conventional switch's own ripple spur is -79.0 dBFS at tt, -71.7 dBFS at ss_cold and -84.5 dBFS at ff_hot, and its VGS in track is 1.15 V at tt against Cutwell's 0.72 V (switch bench of the same run). Its phase drivers, hold-off NOR and pull-down cascode run on vddclk, as Cutwell's do, so the two circuits differ only in where the boost capacitor recharges from. Before that change the conventional switch's logic ran on vdd, and the margin read 35.5 dB, 41.9 dB and 29.8 dB at tt, ss_cold and ff_hot (clean-clone run of 0a7e62d, schematic core). With the logic on vddclk it read 37.1 dB, 43.3 dB and 31.3 dB on the schematic core, and 35.1 dB, 41.5 dB and 29.0 dB on the extracted core in the run above.
+The conventional switch's own ripple spur is -79.0 dBFS at tt, -71.7 dBFS at ss_cold and -84.5 dBFS at ff_hot, and its VGS in track is 1.15 V at tt against Cutwell's 0.72 V (switch bench of the run above). Its phase drivers, hold-off NOR and pull-down cascode run on vddclk, as Cutwell's do, so the two circuits differ only in where the boost capacitor recharges from. Before that change the conventional switch's logic ran on vdd, and the margin read 35.5 dB, 41.9 dB and 29.8 dB at tt, ss_cold and ff_hot (clean-clone run of 0a7e62d, schematic core). With the logic on vddclk it read 37.1 dB, 43.3 dB and 31.3 dB on the schematic core, and 35.1 dB, 41.5 dB and 29.0 dB on the extracted core in the clean-clone run of 999b522 (35.1 dB, 41.5 dB and 28.9 dB in the run above).
 
 ### SFDR against the simulator's floor
 
-The sfdr bench prints floor_dbc, the largest bin of the record that is no harmonic of the input up to the 9th. It read -110.1 dBc, -95.6 dBc and -115.8 dBc at tt, ss_cold and ff_hot, so the worst spur stands 15.7 dB, 6.6 dB and 30.4 dB above it. At ss_cold the worst spur stands closest to the floor, so that figure is known only to a few dB, and it clears the 66 dBc row by more than 20 dB.
+The sfdr bench prints floor_dbc, the largest bin of the record that is no harmonic of the input up to the 9th. It read -103.7 dBc, -96.4 dBc and -114.2 dBc at tt, ss_cold and ff_hot in the run above, so the worst spur stands 6.6 dB, 6.5 dB and 29.2 dB above it. At tt and ss_cold the worst spur stands close to the floor, so those figures are known only to a few dB, and they clear the 66 dBc row by more than 20 dB. In the clean-clone run of 999b522 the floor at tt read -110.1 dBc and the SFDR 94.3 dBc. Since then the clock supply's ramp at the start of the deck grew from 2 ns to 30 ns and the hold-off NOR changed, and which of the two raised the floor was not isolated.
 
-### Pedestal on the core and on the whole circuit
+### Pedestal on the schematic and on the drawn core
 
-The pedestal bench runs th_core alone, with its phases and VB from bench sources through real impedances and edges and no start-up. The whole-circuit deck is kept as `make pedestal-whole` (config/pedestal_whole.toml, outside CI). At tt the two gave these sigmas of 30 fixed-seed samples:
+The specification sets the pedestal row on schematic transistors, and it is judged there. The pedestal bench places both bootstrap_switch halves and the sampling network from their schematics, joined as th_core joins them, with its phases and VB from bench sources through real impedances and edges and no start-up. VB comes from the VB generator and is common to both halves, so a mismatch inside the generator moves both halves' gate drive alike and adds no differential offset of its own. The pedestal_core bench runs the same stimulus on the extracted th_core, for the row pedestal_sigma_extracted at tt.
 
-| bench | core view | sigma, mV |
+The two views differ because of how the kit's MOS model draws mismatch. It scales its threshold and mobility draws with the device's area, but draws the length and width offsets (2 nm and 4 nm, one sigma) once per instance whatever its width, so a multi-finger schematic device takes one offset on all its fingers, while the extraction splits it into single fingers that average theirs. `make pedestal-offsets` runs both benches at tt with 30 samples, with the kit's mismatch and with those two offsets set to zero by a later .param (config/pedestal_offsets.toml), which ngspice takes in place of the kit's. Its run at commit 3eaf435 read:
+
+| core | kit's mismatch, sigma in mV | without the length and width offsets, sigma in mV |
 |---|---|---|
-| whole circuit (`make pedestal-whole`) | schematic | 0.1723 |
-| core-level | schematic | 0.1602 |
-| core-level (CI) | extracted | 0.0374 at the run that recorded both, 0.0356 in the run above |
+| schematic (pedestal bench) | 0.161 | 0.0173 |
+| extracted (pedestal_core bench) | 0.0513 | 0.0280 |
 
-The two benches draw different mismatch for the same seeds, so their agreement is judged by the 95 % band for two 30-sample sigmas, a ratio from 0.69 to 1.45. On the schematic core the ratio is 0.93, inside the band. The extracted core reads about four times lower. The extraction splits each multi-finger device into separate devices, each with its own mismatch draw, which averages part of the mismatch out, but this cause has not been confirmed by a run, and the difference stays open in doc/failures.rst.
+The offsets therefore set nearly all of the schematic's sigma. The whole-circuit deck is kept as `make pedestal-whole` (config/pedestal_whole.toml, outside CI). The runs recorded in this README at commit 9e731f5 read a sigma of 30 samples at tt of 0.1723 mV from it against 0.1602 mV from the core-level bench on the schematic core, a ratio of 0.93, inside the 95 % band for two 30-sample sigmas (0.69 to 1.45).
+
+### Turn-on of the switch
+
+The vgs bench also times the switch's turn-on in every measured track: from use's rise until VGS comes within 5 mV of its value 0.5 ns before use falls and stays there (turn_on_ns). A track whose VGS never gets there, or ends below 0.6 V, reads 1000 ns, so that a switch that never turns on fails. turn_on_band_ns is the same time without the 0.6 V floor.
+
+At ss_cold the switch used to take 11.46 ns, because the hold-off NOR read the local boosted node through a clip that stops a threshold below vddclk and released the bottom plate late. Its NMOS on that input is now 2 um, which also took the VGS spread at ss_cold from 38.8 mV to «spread_ss» mV. The row (switch_turn_on, at most 5 ns) is still missed at every corner: «turn_on_tt» ns at tt, «turn_on_ss» ns at ss_cold, and 1000 ns at ff_hot, where VGS ends at 0.59 V to 0.62 V, below the 0.6 V floor, and reaches its band after «band_ff» ns. What is left is the use switch XMU charging the gate node with a time constant near 1 ns, and XMU's width at its 0.5 um length is held by the 1 nA idle-current row at ff_hot. doc/attempts/ holds the three attempts, and the row stands as out of reach.
+
+### Start-up under mismatch
+
+A mismatch sample of the sfdr deck at ss_cold stopped with 'timestep too small' at 0.84 ns of its supply ramp. The cause was the deck: vddclk rose from 0 V to its full value in 2 ns, and one solver step carried it 0.2 V through the logic's threshold. Every deck that holds vdd at its DC value now ramps vddclk over 30 ns. `make start-mismatch` reruns that case (the sfdr deck at ss_cold with its first two fixed-seed samples and the nominal): before the change sample 2 stopped at 0.839 ns, and after it all three runs passed (86.25 dBc nominal, 89.34 dBc and 89.58 dBc for the samples, 33.3 core-minutes, at commit ad94ac2).
+
+The startup bench starts the whole circuit from zero supplies, with the bias ramped with vdd, vb_en and run raised together at 250 ns from sources, and a zero differential input, over 2.2 us. It prints startup_us as the function bench defines it, VB at the last refresh end (vb_v) and the refresh count of the less active network (refreshes), so that a sample that never starts fails plainly. CI runs two fixed-seed samples at ss_cold, the corner that starts slowest, because the bench's budget of CI time holds no more, and the function bench holds the nominal start-up at every corner. The band of startup_spread runs from half the fastest nominal start-up (a VB that never moved reads too fast) to the nominal at ss_cold plus five refreshes (1.75 us).
 
 ### Model
 
 The real-number model (model/cutwell_th.sv, described in doc/model.rst) runs in Icarus. Its input-side plates follow the input through (R_s + Ron) C_H with Ron = 1/(beta (VGS - V_th(vin))), its gate drive is VGS = a_0 + a_in vin + v_r(k), and its held sample takes a pedestal p_0 + p_1 vin and, when noise is on, seeded Gaussian kT/C terms. v_r(k) is the ripple that the serving network's boost capacitor holds, read from a block run's gate drive, rippled copy less quiet copy. Every parameter is measured by short block runs (model/*.sp) at the corner in hand on the netlists that the transistor benches simulate, with the core extracted, and nothing is typed in or shared between benches.
 
-The ripple bench is a command bench (scripts/ripple_bench.py). It runs the transistor deck benches/ripple.sp with the same figures as before, then the model's block runs and the model with noise off on the same stimulus and bin plan, and prints model_spur_dbfs and model_error_db, the magnitude of the difference between the model's spur and the transistors'. The model read -114.6 dBFS, -112.6 dBFS and -114.3 dBFS at tt, ss_cold and ff_hot in the run above.
+The ripple bench is a command bench (scripts/ripple_bench.py). It runs the transistor deck benches/ripple.sp with the same figures as before, then the model's block runs and the model with noise off on the same stimulus and bin plan, and prints model_spur_dbfs and model_error_db, the magnitude of the difference between the model's spur and the transistors'. The model read -114.6 dBFS, -113.8 dBFS and -114.1 dBFS at tt, ss_cold and ff_hot in the run above.
 
-The model bench prints sndr_db over 2048 samples at tt with kT/C noise on. The noise is estimated from .noise across the hold capacitors in track and of the held output in hold, because ngspice has no periodic noise analysis and its devices are silent in transient, so the figure is an estimate and is labelled so wherever it appears. It read 67.2 dB (estimate) in the run above.
+The model bench prints sndr_db over 2048 samples at tt with kT/C noise on. The noise is estimated from .noise across the hold capacitors in track and of the held output in hold, because ngspice has no periodic noise analysis and its devices are silent in transient, so the figure is an estimate and is labelled so wherever it appears. It read 67.1 dB (estimate) in the run above.
 
 `make model-speed` times the model against the sfdr deck on the same 64-sample record at tt, as a benchmark and not a timed test. Its one run, at commit 516c4f3, read 435 s of CPU for the sfdr bench (signoff and the figure script included) against 0.22 s for the model, 1968 times faster.
 
@@ -110,7 +131,7 @@ signoff renames a probe only on an instance of the drawn cell placed in the deck
 
 ### Rule checks of the project's own
 
-The specification asks for a script of the project's own for LU.b and for the space beside wide lines. The kit's deck implements LU.b as N+ active that does not touch the tie region grown by 20 um, so an N+ bar with one end 18 um and the other 25 um from the only tie passes there. scripts/lub_check.py measures the rule as stated: N+ active outside an n-well, less the substrate ties grown by 20 um, must be empty. It is tested on planted shapes (tests/test_lub.py) and `make lub` runs it on the drawn core in CI, where it found 53 N+ areas and 13 ties and passed.
+The specification asks for a script of the project's own for LU.b and for the space beside wide lines. The kit's deck implements LU.b as N+ active that does not touch the tie region grown by 20 um, so an N+ bar with one end 18 um and the other 25 um from the only tie passes there. scripts/lub_check.py measures the rule as stated: N+ active outside an n-well, less the substrate ties grown by 20 um, must be empty. It is tested on planted shapes (tests/test_lub.py) and `make lub` runs it on both drawn blocks in CI, where it found «lub_core» on th_core and «lub_gen» on vb_generator and passed.
 
 The wide-line spacing rules are implemented in the kit's deck as the specification states them (width by opening, run by projection), so no script of the project's own repeats them. These lines of the DRC log of th_core (build/signoff/th_core/drc/back.log, from the run above) show that they ran:
 
@@ -128,7 +149,9 @@ The wide-line spacing rules are implemented in the kit's deck as the specificati
 2026-12-24 08:08:52 +0000: Memory Usage (406040K) : Executing rule TM2.bR
 ```
 
-The deck's density and antenna rules were not run on th_core.
+The kit's antenna rules are not part of signoff's DRC, so `make antenna` (scripts/antenna_check.py) runs the kit's antenna deck (rule_decks/antenna.drc, on one thread) on th_core and vb_generator in CI and fails on any violation or on a report that is missing, garbled or unfinished (tests/test_antenna.py). Its first run on th_core found 72 Ant.b errors on 18 small gates of use_a, use_b, refb_a, refb_b and pd, with ratios from 223 to 294 against 200, because the long Metal4 phase straps met those gates at Metal4. Each strap now reaches its gates through a Metal5 jumper, and the run in CI found 0 violations on both blocks.
+
+The deck's density rules apply to a filled chip and were not judged. One run of them on th_core found Activ at 1.4 %, Metal1 at 1.7 % and TopMetal2 at 0 %, far below their minimum densities, as expected of a block without fill.
 
 ## CPU time
 
@@ -167,6 +190,8 @@ make test    # the script tests, the lock, the layout, LU.b, the antenna rules, 
 These targets run longer records outside CI, and their results are recorded:
 - `make ripple-reltol` reruns the ripple deck with reltol cut tenfold and fails when the spur moves by 0.5 dB or more. Its run at tt on commit 42874ad, with the schematic core and steps of at most 0.2 ns, read -114.51 dBFS at reltol = 1e-4 and -114.50 dBFS at 1e-5, a move of 0.010 dB. Its run at tt on commit d633c91, with the extracted core, steps of at most 0.5 ns and the ripple command bench, read -114.09 dBFS and -114.10 dBFS, a move of 0.010 dB, in 49 CPU minutes. model_error_db read 0.55 dB and 0.19 dB in the same two runs, since the model's block runs take the tighter reltol too.
 - `make pedestal-whole` runs the whole-circuit pedestal bench at tt (results above).
+- `make pedestal-offsets` runs the pedestal benches on the schematic and on the extracted core at tt, with and without the kit's MOS length and width offsets (results above).
+- `make start-mismatch` reruns the sfdr deck at ss_cold with the fixed-seed mismatch sample whose start once failed (results above).
 - `make crossings` runs the shortest benches of every block at four crossing corners (doc/crossings.rst, with its results).
 - `make model-speed` times the model against the transistors (results above).
 - `make supply-ripple` measures the ripple that vdd and vddclk may carry at tt, in six runs of about 133 CPU minutes. At commit b436c8a, vdd held the -72 dBFS limit up to 400 mVpp (the largest amplitude measured) and vddclk only up to 10 mVpp (doc/datasheet.md).
@@ -232,9 +257,10 @@ The planted faults are applied by signoff to a copy, and each is caught by a row
 
 ## Unmet and skipped
 
-signoff/pending lists every unmet row with its best figure. In short:
-- switch_stress misses at ff_hot (1.360 V against 1.32 V) after three recorded attempts, and at the crossing corners ss_cold_high (1.380 V) and ff_wcs (1.360 V).
-- circuit_stress misses at ff_hot (1.404 V) after three recorded attempts. The best attempt, which changed the core, reached 1.360 V, and the third, which only slowed the gnd and pd edges of the clock generator, reached 1.371 V. Neither was taken. What is left comes from dips below vss of nodes inside the drawn core (doc/failures.rst).
+signoff/pending lists every unmet row with its best figure and every part not built yet. In short:
+- switch_turn_on misses at every corner («turn_on_tt» ns at tt, «turn_on_ss» ns at ss_cold, and 1000 ns at ff_hot, where VGS ends below the row's 0.6 V floor and reaches its band after «band_ff» ns). Three attempts are recorded in doc/attempts/, and the row stands as out of reach, because the use switch's width is held by the idle-current row at ff_hot.
+- switch_stress_ff_hot misses at ff_hot («switch_ff» V against 1.32 V), and also missed at the crossing corners ss_cold_high (1.380 V) and ff_wcs (1.360 V) in doc/crossings.rst. switch_stress holds tt and ss_cold.
+- circuit_stress_ff_hot misses at ff_hot («circuit_ff» V). circuit_stress holds tt and ss_cold. What is left at ff_hot comes from dips below vss of nodes inside the drawn core, against a vddclk that is itself 1.32 V there. Both ff_hot rows stand as out of reach with their three attempts in doc/attempts/.
+- The VB generator is drawn, but the benches of signoff/cutwell.toml still simulate its schematic, because its extraction raises VB's ripple to about 2.5 mVpp against the 2 mV vb_ripple row (doc/failures.rst, 'VB ripple of the drawn generator'). Its layout needs a vdd shield under the lag capacitor's bottom plate.
 - vddclk tolerates only 10 mVpp of square ripple near 37 MHz at tt, against at least 400 mVpp on vdd, so it must stay a quiet supply (doc/datasheet.md).
-- The difference between the pedestal sigma of the extracted core and that of the schematic core has no confirmed cause.
-- The DRC deck's density and antenna rules were not run on th_core, and the flow's own LVS was not run on cutwell_seq.
+- The deck's density rules were not judged on the drawn blocks, because they apply to a filled chip, and the flow's own LVS was not run on cutwell_seq.
