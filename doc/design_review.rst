@@ -191,8 +191,8 @@ The built design was read against its own runs after the clean-clone CI run of c
    * - W2
      - The sfdr deck at ss_cold with fixed-seed mismatch stopped on its second sample with 'timestep too small' at 0.84 ns on vdd, during the supply ramp.
      - critical
-     - See the start-up entries of doc/failures.rst.
-     - ``make start-mismatch``; start-up bench with fixed-seed samples (row startup_mismatch)
+     - The deck was at fault: vddclk rose from 0 V to its full value in 2 ns, and one solver step carried it 0.2 V through the logic's threshold, while no latch had yet decided. Every deck that holds vdd at its DC value now ramps vddclk over 30 ns. A start-up bench of the whole circuit from zero supplies runs fixed-seed samples at ss_cold.
+     - ``make start-mismatch``, which passed on the nominal and both samples at commit ad94ac2; startup bench with two fixed-seed samples at ss_cold (rows startup_spread, startup_vb, startup_refreshes)
    * - W3
      - pedestal_sigma was judged on the extracted core, which reads about a third of the schematic's sigma because the kit draws a MOS's length and width offsets once per instance and the extraction splits every multi-finger device.
      - major
@@ -245,7 +245,7 @@ Review of the plan for the margin at ss_cold and the drawn VB generator
      - A start-up bench of a few hundred nanoseconds ends before VB settles at ss_cold, and does not rerun the failing draw.
      - major
      - The start-up bench runs long enough for VB to settle at ss_cold, within a stated CPU budget, and the failing draw is kept as a make target.
-     - start-up bench (row startup_mismatch); ``make start-mismatch``
+     - startup bench, 2.2 us at ss_cold (rows startup_spread, startup_vb, startup_refreshes); ``make start-mismatch``
    * - Q5
      - CI has read 124.7 to 181 core-minutes for the same work, and the plan adds start-up samples, a second pedestal bench, the antenna rules, the generator's checks and its extraction in four benches.
      - moderate

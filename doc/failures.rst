@@ -114,6 +114,9 @@ Operating point at ss_cold
 Benches and scripts
 -------------------
 
+Clock supply ramp of 2 ns
+  ``signoff sim signoff/cutwell.toml sfdr --corner ss_cold --samples 4`` stopped on its second mismatch sample with 'timestep too small' at 0.84 ns on node vdd. A direct rerun of that sample's deck stopped at 0.839 ns after nine accepted timepoints, the last of which carried vddclk from 0.24 V to 0.45 V while every node of the clock generator still sat at 50 % to 65 % of vddclk, and the same deck with only a stop at 1.2 ns ran past it, so the deck's 2 ns ramp of vddclk and not a latch of the circuit was at fault. Every deck that holds vdd at its DC value now ramps vddclk over 30 ns, and ``make start-mismatch`` passed on the nominal and both samples at commit ad94ac2.
+
 Ripple floor equal to the spur
   The first ripple run at tt read Cutwell's worst product bin at -97.8 dBFS and the quiet copy's at exactly the same level, so the bench failed its floor test. Both copies, and the conventional switch's quiet copy too, showed the same -98 dBFS on every bin, which is the sampling-instant error of the shared clock edges at reltol = 1e-4 and not a ripple product. The spur is now read from the difference of each circuit and its quiet copy, and the floor from the same difference on the bins where no ripple product lands. The same run then reads -114.5 dBFS for Cutwell with a floor of -149.9 dBFS, and -79.0 dBFS for the conventional switch.
 

@@ -37,7 +37,7 @@ The core th_core (both switch halves and the sampling network) is drawn, and eve
 | ripple_spur: spur_dbfs | at most -72 dBFS, extracted | -114.0 | -113.2 | -113.3 | extracted th_core |
 | ripple_margin: margin_db | at least 10 dB | 35.1 | 41.5 | 28.9 | extracted th_core against the conventional schematic |
 | model_agreement: model_error_db | at most 3 dB | 0.56 | 0.56 | 0.77 | model against the extracted th_core |
-| vgs_spread: spread_mv | at most 40 mV | «vgs_tt» | «vgs_ss» | «vgs_ff» | extracted th_core |
+| vgs_spread: spread_mv | at most 40 mV | 21.3 | 18.4 | 25.3 | extracted th_core |
 | pedestal_sigma: offset_mv, sigma of 30 | at most 1 mV | 0.142 | 0.091 | 0.203 | schematic core |
 | vb_phase_margin: phase_margin_deg, worst of 0, 10, 40 uA | at least 55 deg | 70.0 | 71.6 | 68.5 | schematic generator |
 | sndr_model (stretch): sndr_db, kT/C noise estimated | at least 64 dB, tt | 67.1 (estimate) | | | model |
@@ -53,7 +53,7 @@ Rows of the project's own:
 | core_gain: gain (signoff/th_core.toml) | at least 0.6 | 0.650 | 0.651 | 0.648 | extracted th_core |
 | loop_margin: phase_margin_deg at 40 uA (signoff/vb_generator.toml) | at least 55 deg | 68.2 | 69.8 | 66.2 | extracted vb_generator |
 | pedestal_sigma_extracted: offset_mv, sigma of 30 | at most 1 mV, tt | 0.0458 | | | extracted th_core |
-| switch_turn_on: turn_on_ns | at most 5 ns | «turn_on_tt» (missed) | «turn_on_ss» (missed) | 1000 (missed, VGS below 0.6 V) | extracted th_core |
+| switch_turn_on: turn_on_ns | at most 5 ns | 7.56 (missed) | 7.52 (missed) | 1000 (missed, VGS below 0.6 V) | extracted th_core |
 | startup_spread: startup_us, 2 samples | 0.6 us to 1.75 us, ss_cold | | 1.497 to 1.497 | | extracted th_core in the whole circuit |
 | startup_vb: vb_v, 2 samples | 0.65 V to 1.03 V, ss_cold | | 0.834 to 0.838 | | extracted th_core in the whole circuit |
 | startup_refreshes: refreshes, 2 samples | at least 10, ss_cold | | 20 | | extracted th_core in the whole circuit |
@@ -68,7 +68,7 @@ Rows of the project's own:
 | switch_idle_current: idle_na | at most 1 nA | 0.0106 | 0.00001 | 0.771 | schematic |
 | conventional_ron_match: ron_ratio | 0.9 to 1.1, tt | 1.069 | | | schematic |
 
-Every figure in these tables comes from one run of `.ci/run` on a clean clone of commit «ci_commit», which ran `signoff run` on signoff/cutwell.toml (tt: 1.2 V, 27 C; ss_cold: ss, 1.08 V, -40 C, wcs passives; ff_hot: ff, 1.32 V, 85 C, bcs passives), signoff/th_core.toml and signoff/vb_generator.toml. The first ended SIGNOFF OPEN with every failed item on the pending list, and the other two SIGNOFF PASS. signoff's values.csv labels the cutwell rows "schematic" whenever any cell of a bench is a schematic, so the view column above names the extracted cells. The pedestal rows are the sigma of 30 fixed-seed mismatch samples. The stress rows at tt and ss_cold gate CI. The three rows that are missed (switch_turn_on and the two stress rows at ff_hot) stand as out of reach, each with three recorded attempts (doc/attempts/). The sequencer's rows run once, on the RTL and on the routed block.
+Every figure in these tables comes from one run of `.ci/run` on a clean clone of commit 1dad03b, which ran `signoff run` on signoff/cutwell.toml (tt: 1.2 V, 27 C; ss_cold: ss, 1.08 V, -40 C, wcs passives; ff_hot: ff, 1.32 V, 85 C, bcs passives), signoff/th_core.toml and signoff/vb_generator.toml. The first ended SIGNOFF OPEN with every failed item on the pending list, and the other two SIGNOFF PASS. signoff's values.csv labels the cutwell rows "schematic" whenever any cell of a bench is a schematic, so the view column above names the extracted cells. The pedestal rows are the sigma of 30 fixed-seed mismatch samples. The stress rows at tt and ss_cold gate CI. The three rows that are missed (switch_turn_on and the two stress rows at ff_hot) stand as out of reach, each with three recorded attempts (doc/attempts/). The sequencer's rows run once, on the RTL and on the routed block.
 
 The drawn core measures 198.0 um by 104.4 um (20671 um2, th_core.area_um2), and the extraction adds 925.4 fF of wiring capacitance (th_core.wiring_fF). The drawn VB generator measures 205.4 um by 173.2 um (35575 um2), most of it the 30 pF of VB decoupling and the 7 pF lag capacitor, and its extraction adds 334.2 fF (vb_generator.wiring_fF), all from the same run. Its mirrors (the nb and pb mirrors, and M2 against the compensation diode Mw) are interdigitated with dummies at their ends, and M1 sits in an n-well of its own on VB.
 
@@ -101,7 +101,7 @@ The offsets therefore set nearly all of the schematic's sigma. The whole-circuit
 
 The vgs bench also times the switch's turn-on in every measured track: from use's rise until VGS comes within 5 mV of its value 0.5 ns before use falls and stays there (turn_on_ns). A track whose VGS never gets there, or ends below 0.6 V, reads 1000 ns, so that a switch that never turns on fails. turn_on_band_ns is the same time without the 0.6 V floor.
 
-At ss_cold the switch used to take 11.46 ns, because the hold-off NOR read the local boosted node through a clip that stops a threshold below vddclk and released the bottom plate late. Its NMOS on that input is now 2 um, which also took the VGS spread at ss_cold from 38.8 mV to «spread_ss» mV. The row (switch_turn_on, at most 5 ns) is still missed at every corner: «turn_on_tt» ns at tt, «turn_on_ss» ns at ss_cold, and 1000 ns at ff_hot, where VGS ends at 0.59 V to 0.62 V, below the 0.6 V floor, and reaches its band after «band_ff» ns. What is left is the use switch XMU charging the gate node with a time constant near 1 ns, and XMU's width at its 0.5 um length is held by the 1 nA idle-current row at ff_hot. doc/attempts/ holds the three attempts, and the row stands as out of reach.
+At ss_cold the switch used to take 11.46 ns, because the hold-off NOR read the local boosted node through a clip that stops a threshold below vddclk and released the bottom plate late. Its NMOS on that input is now 2 um, which also took the VGS spread at ss_cold from 38.8 mV to 18.4 mV. The row (switch_turn_on, at most 5 ns) is still missed at every corner: 7.56 ns at tt, 7.52 ns at ss_cold, and 1000 ns at ff_hot, where VGS ends at 0.59 V to 0.62 V, below the 0.6 V floor, and reaches its band after 8.06 ns. What is left is the use switch XMU charging the gate node with a time constant near 1 ns, and XMU's width at its 0.5 um length is held by the 1 nA idle-current row at ff_hot. doc/attempts/ holds the three attempts, and the row stands as out of reach.
 
 ### Start-up under mismatch
 
@@ -131,7 +131,7 @@ signoff renames a probe only on an instance of the drawn cell placed in the deck
 
 ### Rule checks of the project's own
 
-The specification asks for a script of the project's own for LU.b and for the space beside wide lines. The kit's deck implements LU.b as N+ active that does not touch the tie region grown by 20 um, so an N+ bar with one end 18 um and the other 25 um from the only tie passes there. scripts/lub_check.py measures the rule as stated: N+ active outside an n-well, less the substrate ties grown by 20 um, must be empty. It is tested on planted shapes (tests/test_lub.py) and `make lub` runs it on both drawn blocks in CI, where it found «lub_core» on th_core and «lub_gen» on vb_generator and passed.
+The specification asks for a script of the project's own for LU.b and for the space beside wide lines. The kit's deck implements LU.b as N+ active that does not touch the tie region grown by 20 um, so an N+ bar with one end 18 um and the other 25 um from the only tie passes there. scripts/lub_check.py measures the rule as stated: N+ active outside an n-well, less the substrate ties grown by 20 um, must be empty. It is tested on planted shapes (tests/test_lub.py) and `make lub` runs it on both drawn blocks in CI, where it found 53 N+ areas and 13 ties on th_core and 10 N+ areas and 6 ties on vb_generator and passed.
 
 The wide-line spacing rules are implemented in the kit's deck as the specification states them (width by opening, run by projection), so no script of the project's own repeats them. These lines of the DRC log of th_core (build/signoff/th_core/drc/back.log, from the run above) show that they ran:
 
@@ -155,26 +155,29 @@ The deck's density rules apply to a filled chip and were not judged. One run of 
 
 ## CPU time
 
-CI's limit is 120 minutes, and a later machine may have only 2 cores, so the whole of `.ci/run` must stay under 200 core-minutes. `.ci/run` prints its wall and CPU time at the end, and `python3 scripts/bench_times.py build/signoff/*/spec` tables each bench's run time, summed over its runs (each run is one ngspice thread, or one OpenROAD thread, so its time is its CPU time). The clean-clone run of 999b522 took 21 min 23 s of wall time and 124.7 core-minutes on 8 cores, as `.ci/run` printed it.
+CI's limit is 120 minutes, and a later machine may have only 2 cores, so the whole of `.ci/run` must stay under 200 core-minutes. `.ci/run` prints its wall and CPU time at the end, and `python3 scripts/bench_times.py build/signoff/*/spec` tables each bench's run time, summed over its runs (each run is one ngspice thread, or one OpenROAD thread, so its time is its CPU time). The clean-clone run of 1dad03b, with nothing else running, took 33 min 2 s of wall time and 204.6 core-minutes on 8 cores, as `.ci/run` printed it, 4.6 core-minutes over the budget.
 
 | configuration | bench | runs | run time, minutes |
 |---|---|---|---|
-| cutwell | function | 3 | 22.4 |
-| cutwell | sfdr | 3 | 21.2 |
-| cutwell | ripple (transistor deck, block runs and model) | 3 | 47.4 |
-| cutwell | model | 1 | 0.6 |
-| cutwell | vgs | 3 | 10.9 |
-| cutwell | pedestal | 90 | 8.7 |
-| cutwell | stress | 3 | 10.4 |
-| cutwell | clocks | 3 | 1.7 |
+| cutwell | function | 3 | 31.9 |
+| cutwell | sfdr | 3 | 28.6 |
+| cutwell | ripple (transistor deck, block runs and model) | 3 | 71.4 |
+| cutwell | model | 1 | 1.0 |
+| cutwell | vgs | 3 | 21.3 |
+| cutwell | pedestal (schematic core) | 90 | 9.8 |
+| cutwell | pedestal_core (extracted core, tt) | 30 | 4.6 |
+| cutwell | stress | 3 | 16.9 |
+| cutwell | startup (two samples at ss_cold) | 2 | 11.4 |
+| cutwell | clocks | 3 | 2.6 |
 | cutwell | stability | 9 | 0.1 |
-| cutwell | switch | 3 | 0.3 |
+| cutwell | switch | 3 | 0.4 |
 | cutwell | logic | 1 | 0.0 |
-| cutwell | flow | 1 | 1.0 |
-| th_core | core | 3 | 0.9 |
-| | all benches | | 125.4 |
+| cutwell | flow | 1 | 1.4 |
+| th_core | core | 3 | 1.4 |
+| vb_generator | loop | 3 | 0.0 |
+| | all benches | | 202.9 |
 
-The run times are read from each run folder's first and last files, so they include any wait for a free core, and their sum can exceed the CPU time that `.ci/run` prints. The clean-clone run of commit 9eba285, the first with the drawn core, took 180.8 core-minutes. The ripple deck's larger step (0.5 ns in place of 0.2 ns) saves about 7 core-minutes a corner. The benches whose decks changed little (sfdr, vgs, stress, pedestal) took about a third less time in this run than in that one, for a reason that was not identified, so the budget is planned from the larger figures. A second clean-clone run, of commit d633c91, whose benches and circuits are those of 999b522, printed the same value for every row and took 27 min 47 s of wall time and 153.0 core-minutes, while `make ripple-reltol` ran beside it on the same machine. Its bench run times were function 34.9, sfdr 29.4, ripple 62.5, vgs 15.1, pedestal 11.3, stress 12.2 and 5.5 minutes for the rest, 170.9 in all. A third, of commit 7742f01, which changed only figure scripts and their tests, printed the same value for every row and took 26 min 28 s and 152.8 core-minutes with nothing else running, so the time of the same work varies by about a fifth between runs on this machine.
+The run times are read from each run folder's first and last files, so they include any wait for a free core. The same benches ran about 1.7 times slower on this machine than in the earlier clean-clone runs: the stress deck of commit f8eb79e, unchanged, took 352 s of CPU at tt alone, where the clean-clone run of 999b522 took about 210 s a corner on average, and the benches that changed little since (function, sfdr, ripple, stress) took 1.35 to 1.6 times their time in that run (124.7 core-minutes in all). The new items cost 4.6 (pedestal_core), 11.4 (startup), 3.4 (the vgs deck's 400 ns longer start) and under 1 core-minute (the antenna rules, the VB generator's checks and loop bench). What gave way: the start-up samples run at ss_cold alone and two of them, the extracted core's pedestal row runs at tt alone, the VB generator's extraction stays out of the cutwell benches, where it cost about a tenth more in each whole-circuit bench (the stress deck at tt took 401 s against 361 s with the schematic generator), and the long records stay make targets. An earlier clean-clone run of 3eaf435, with three start-up samples and the generator extracted, took 243.2 core-minutes, and one of 92a3119, with two samples and the schematic generator, 220.7.
 
 ## Set-up
 
@@ -199,7 +202,7 @@ These targets run longer records outside CI, and their results are recorded:
 
 The project needs ngspice 45 with the kit's OSDI models and XSPICE's d_cosim, the IHP SG13G2 kit under $PDK_ROOT, Icarus Verilog (iverilog, vvp and the ivlng library that d_cosim loads), OpenROAD-flow-scripts in $FLOW_HOME with the ihp-sg13g2 platform, Yosys, KLayout with its Python module (klayout.db, in $PYTHON_EXE or installed by `.ci/run`), Python 3 with NumPy, pytest and matplotlib, and `signoff`, the project's sign-off command. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
-The plots in doc/plots/ are drawn by `python3 scripts/plots.py --run SPEC --model SPEC/ripple/tt/model.txt`, where SPEC is build/signoff/cutwell/spec of the run above and model.txt is the model's record that its ripple run wrote, and by `python3 scripts/layout_plot.py` from build/gds/th_core.gds. The supply ripple plot comes from `make supply-ripple` (doc/datasheet.md). `make plots RUN=SPEC` draws all of them.
+The plots in doc/plots/ are drawn by `python3 scripts/plots.py --run SPEC --model SPEC/ripple/tt/model.txt`, where SPEC is build/signoff/cutwell/spec of the run above and model.txt is the model's record that its ripple run wrote, and by `python3 scripts/layout_plot.py --cell th_core` and `--cell vb_generator` from the GDS that `make layout` writes. The supply ripple plot comes from `make supply-ripple` (doc/datasheet.md). `make plots RUN=SPEC` draws all of them.
 
 ![Ripple products](doc/plots/ripple_tt.png)
 
@@ -258,9 +261,9 @@ The planted faults are applied by signoff to a copy, and each is caught by a row
 ## Unmet and skipped
 
 signoff/pending lists every unmet row with its best figure and every part not built yet. In short:
-- switch_turn_on misses at every corner («turn_on_tt» ns at tt, «turn_on_ss» ns at ss_cold, and 1000 ns at ff_hot, where VGS ends below the row's 0.6 V floor and reaches its band after «band_ff» ns). Three attempts are recorded in doc/attempts/, and the row stands as out of reach, because the use switch's width is held by the idle-current row at ff_hot.
-- switch_stress_ff_hot misses at ff_hot («switch_ff» V against 1.32 V), and also missed at the crossing corners ss_cold_high (1.380 V) and ff_wcs (1.360 V) in doc/crossings.rst. switch_stress holds tt and ss_cold.
-- circuit_stress_ff_hot misses at ff_hot («circuit_ff» V). circuit_stress holds tt and ss_cold. What is left at ff_hot comes from dips below vss of nodes inside the drawn core, against a vddclk that is itself 1.32 V there. Both ff_hot rows stand as out of reach with their three attempts in doc/attempts/.
+- switch_turn_on misses at every corner (7.56 ns at tt, 7.52 ns at ss_cold, and 1000 ns at ff_hot, where VGS ends below the row's 0.6 V floor and reaches its band after 8.06 ns). Three attempts are recorded in doc/attempts/, and the row stands as out of reach, because the use switch's width is held by the idle-current row at ff_hot.
+- switch_stress_ff_hot misses at ff_hot (1.359 V against 1.32 V), and also missed at the crossing corners ss_cold_high (1.380 V) and ff_wcs (1.360 V) in doc/crossings.rst. switch_stress holds tt and ss_cold.
+- circuit_stress_ff_hot misses at ff_hot (1.404 V). circuit_stress holds tt and ss_cold. What is left at ff_hot comes from dips below vss of nodes inside the drawn core, against a vddclk that is itself 1.32 V there. Both ff_hot rows stand as out of reach with their three attempts in doc/attempts/.
 - The VB generator is drawn, but the benches of signoff/cutwell.toml still simulate its schematic, because its extraction raises VB's ripple to about 2.5 mVpp against the 2 mV vb_ripple row (doc/failures.rst, 'VB ripple of the drawn generator'). Its layout needs a vdd shield under the lag capacitor's bottom plate.
 - vddclk tolerates only 10 mVpp of square ripple near 37 MHz at tt, against at least 400 mVpp on vdd, so it must stay a quiet supply (doc/datasheet.md).
 - The deck's density rules were not judged on the drawn blocks, because they apply to a filled chip, and the flow's own LVS was not run on cutwell_seq.
