@@ -28,6 +28,11 @@ def tracks(table, phase):
     return [(rise, falls[falls > rise][0]) for rise in rises if np.any(falls > rise)]
 
 
+def mid_track(table, phase):
+    """Middle of every whole pulse of a use phase."""
+    return np.array([(rise + fall) / 2 for rise, fall in tracks(table, phase)])
+
+
 def turn_on_times(table, lowest=TURN_ON_LOWEST):
     """Turn-on time in ns of both halves in every measured track, NEVER_NS where the switch never turns on."""
     times = []
@@ -48,7 +53,7 @@ def mid_track_samples(table):
     """VGS of both halves in the middle of every measured track, with its network, supplies, input and VB."""
     rows = []
     for network in ("a", "b"):
-        instants = np.array([(rise + fall) / 2 for rise, fall in tracks(table, f"use_{network}")])
+        instants = mid_track(table, f"use_{network}")
         if not instants.size:
             continue
         at = {name: sample(table["time"], table[name], instants) for name in COLUMNS}
@@ -89,7 +94,7 @@ def settling_drifts(table):
     mid-scale, and so is the lead-in B track two B tracks earlier. VB's load in the middle of the
     two is then the same, and what differs between them is VB's own settling. Tracks served at other
     inputs load VB differently by a few tenths of a millivolt, so they are not compared."""
-    middles = np.array([(rise + fall) / 2 for rise, fall in tracks(table, "use_b")])
+    middles = mid_track(table, "use_b")
     if middles.size < 3:
         raise MeasureError("too few tracks of network b to judge VB's settling")
     valid = sample(table["time"], table["v(valid)"], middles) > 0.5

@@ -77,11 +77,6 @@ def extracted_cells(folder):
             if line.startswith("*") and "extracted by" in line]
 
 
-def extracted(folder):
-    """Whether a run simulated a cell extracted from its layout."""
-    return bool(extracted_cells(folder))
-
-
 def spec_rows(config, root=None):
     """The [[spec]] rows of a configuration and of every file that it includes, by name."""
     config = Path(config)
