@@ -1,10 +1,10 @@
 * VB generator loop gain, drawn block
 .param iload=40u
 .param vref_v=0.27
-.param tv=0 ti=0
+.param tv=0 ti=0 vdd_ac=0
 
 * supplies and references
-Vsup vsup 0 dc {vdd}
+Vsup vsup 0 dc {vdd} ac {vdd_ac}
 Rsup vsup vdd 1
 Ven ven 0 dc {vddclk}
 Ren ven vb_en 1k
@@ -24,7 +24,7 @@ Rrefresh vb vbr 2k
 XCrefresh vbr 0 cap_cmim w=51.6u l=51.6u
 
 .control
-save v(vb) v(y) v(y2) i(vtian)
+save v(vb) v(vdd) v(y) v(y2) i(vtian)
 
 * find the operating point
 op
@@ -56,6 +56,17 @@ meas ac tph_u find tph at=unity_hz
 let phase_margin_deg = 180 + tph_u
 let unity_mhz = unity_hz/1e6
 print phase_margin_deg unity_mhz
+
+* drive vdd for the supply rejection
+alterparam ti=0
+alterparam vdd_ac=1
+reset
+ac lin 3 37e6 185e6
+let psr = db(v(vb)/v(vdd))
+let psr37_db = psr[0]
+let psr111_db = psr[1]
+let psr185_db = psr[2]
+print psr37_db psr111_db psr185_db
 .endc
 
 .end

@@ -1,4 +1,5 @@
 """VB generator layout"""
+import math
 import sys
 from pathlib import Path
 
@@ -7,8 +8,9 @@ from th_core import ROOT, Drawing, new_layout, pcell, snap  # noqa: E402
 
 STUB = 0.3            # M2 stubs and M3 tracks
 TRACK_PITCH = 0.6
+# M2's gate (loop_in) runs beside loop_out, and vref sits below the nets that follow vdd
 TRACK_ORDER = ["nb", "pc", "wc", "ibias", "x", "trip", "vb", "en_b", "en", "vb_en",
-               "loop_out", "w", "pb", "vref", "loop_in"]
+               "vref", "pb", "w", "loop_out", "loop_in"]
 
 # Decoupling: four plates of 100 um by 50 um, since the kit allows at most 5625 um2 in one MIM
 DECOUPLING = (100.0, 50.0)
@@ -26,7 +28,12 @@ TRACK_Y = {net: snap(FIRST_TRACK + TRACK_PITCH * index) for index, net in enumer
 
 # Lag and bias capacitors: lower left corners of the MIM
 LAG = 68.0
-LAG_AT = (96.0, BASE + 0.7)
+# The lag capacitor's bottom plate (w) must follow vdd. A vdd shield on Metal4 lies under it and
+# reaches past it on the left, right and lower sides, where the top plate's fringe would reach vss,
+# and a vdd strip on Metal5 lies between it and the decoupling plates, 0.6 um from each.
+LAG_AT = (96.0, BASE + 1.9)
+SHIELD_MARGIN = 5.0
+SHIELD_STRIP = 28.0
 BIAS_CAP = 26.0
 BIAS_CAP_Y = BASE + 31.0
 BIAS_CAPS = {"nb": 0.0, "ibias": 27.9, "pb": 55.8}     # top plate net: x
@@ -166,6 +173,19 @@ class Array:
 def dummies(order, gate, rail):
     """Gates for interleaved(order, rail): the end fingers are dummies tied to the rail"""
     return [rail] + [gate] * (2 * len(order)) + [rail]
+
+
+def box_around(draw, layer, box, hole):
+    """Draw a box less the part that a hole covers"""
+    x1, y1, x2, y2 = box
+    hx1, hy1, hx2, hy2 = max(hole[0], x1), max(hole[1], y1), min(hole[2], x2), min(hole[3], y2)
+    if hx1 >= hx2 or hy1 >= hy2:
+        draw.box(layer, *box)
+        return
+    pieces = [(x1, y1, x2, hy1), (x1, hy2, x2, y2), (x1, hy1, hx1, hy2), (hx2, hy1, x2, hy2)]
+    for piece in pieces:
+        if piece[2] - piece[0] > 1e-6 and piece[3] - piece[1] > 1e-6:
+            draw.box(layer, *piece)
 
 
 def place_row(devices, x, gap=1.0):
@@ -356,6 +376,29 @@ def vb_generator(layout):
         x = LAG_AT[0] + 0.6 + 0.48 * k
         draw.box("V3", x, y - 0.095, x + 0.19, y + 0.095)
         draw.box("V4", x, y - 0.095, x + 0.19, y + 0.095)
+
+    # shield the bottom plate with vdd on Metal4, notched around the w feed and the loop_out tap
+    plate = 0.6 + SHIELD_MARGIN
+    left, bottom = LAG_AT[0] - plate, LAG_AT[1] - plate
+    right, top = LAG_AT[0] + LAG + plate, LAG_AT[1] + LAG + 0.6
+    notch = (left, min(TRACK_Y["loop_out"] - 0.85, TRACK_Y["w"] - 0.15) - 0.6,
+             LAG_AT[0] + 4.0 + 0.6, max(TRACK_Y["loop_out"] + 0.85, TRACK_Y["w"] + 0.15) + 0.6)
+    draw.box("M4", left, bottom, right, LAG_AT[1])
+
+    # The kit wants a slit in Metal4 wider than 30 um (Slt.c), so the shield rises from its lower
+    # edge as strips 0.6 um apart, the least space between wide Metal4 (Mn.f).
+    strips = math.ceil((right - left) / SHIELD_STRIP)
+    pitch = (right - left + 0.6) / strips
+    for index in range(strips):
+        x = left + index * pitch
+        box_around(draw, "M4", (x, LAG_AT[1], x + pitch - 0.6, top), notch)
+
+    # guard the bottom plate from the decoupling plates on Metal5
+    draw.stack("M4", "M5", left, DECOUPLING_TOP + 1.2, right, LAG_AT[1] - 1.2)
+
+    # join the shield to the vdd rail
+    draw.box("M1", vdd_right, VDD_RAIL[0], left + 2.0, VDD_RAIL[1])
+    draw.stack("M1", "M4", left, VDD_RAIL[0], left + 2.0, VDD_RAIL[1])
 
     # label the ports
     for net in ports:
