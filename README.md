@@ -23,7 +23,7 @@ The start-up sequencer cutwell_seq (rtl/cutwell_seq.sv, synthesisable SystemVeri
 
 ## Results
 
-The core th_core (both switch halves and the sampling network) is drawn, and every bench of signoff/cutwell.toml that places it simulates its extraction (Magic, capacitance only). The VB generator is drawn too and is signed off on its own in signoff/vb_generator.toml, but the cutwell benches still simulate its schematic, because its extraction raises VB's ripple above the vb_ripple row (Unmet and skipped). The clock generator and the conventional switch are schematics with the kit's junction areas and estimated wire loads. The view column says which netlist each figure comes from. The specification sets the VGS spread, the supply current, the ripple margin and the pedestal on schematic transistors. The first three are read from benches that place th_core, so on its extraction, which adds the drawn wiring to the same devices. The pedestal is a mismatch figure, and the extraction averages the kit's per-instance length and width offsets over single fingers and reads several times lower, so that row is judged on the schematic core, and the extracted core has a row of its own.
+The core th_core (both switch halves and the sampling network) is drawn, and every bench of signoff/cutwell.toml that places it simulates its extraction (Magic, capacitance only). The VB generator is drawn too and is signed off on its own in signoff/vb_generator.toml, but the cutwell benches still simulate its schematic, because its extraction before the vdd shield raised VB's ripple above the vb_ripple row (Unmet and skipped). The clock generator and the conventional switch are schematics with the kit's junction areas and estimated wire loads. The view column says which netlist each figure comes from. The specification sets the VGS spread, the supply current, the ripple margin and the pedestal on schematic transistors. The first three are read from benches that place th_core, so on its extraction, which adds the drawn wiring to the same devices. The pedestal is a mismatch figure, and the extraction averages the kit's per-instance length and width offsets over single fingers and reads several times lower, so that row is judged on the schematic core, and the extracted core has a row of its own.
 
 | row | limit | tt | ss_cold | ff_hot | view |
 |---|---|---|---|---|---|
@@ -70,7 +70,14 @@ Rows of the project's own:
 
 Every figure in these tables comes from one run of `.ci/run` on a clean clone of commit 1dad03b, which ran `signoff run` on signoff/cutwell.toml (tt: 1.2 V, 27 C; ss_cold: ss, 1.08 V, -40 C, wcs passives; ff_hot: ff, 1.32 V, 85 C, bcs passives), signoff/th_core.toml and signoff/vb_generator.toml. The first ended SIGNOFF OPEN with every failed item on the pending list, and the other two SIGNOFF PASS. signoff's values.csv labels the cutwell rows "schematic" whenever any cell of a bench is a schematic, so the view column above names the extracted cells. The pedestal rows are the sigma of 30 fixed-seed mismatch samples. The stress rows at tt and ss_cold gate CI. The three rows that are missed (switch_turn_on and the two stress rows at ff_hot) stand as out of reach, each with three recorded attempts (doc/attempts/). The sequencer's rows run once, on the RTL and on the routed block.
 
-The drawn core measures 198.0 um by 104.4 um (20671 um2, th_core.area_um2), and the extraction adds 925.4 fF of wiring capacitance (th_core.wiring_fF). The drawn VB generator measures 205.4 um by 173.2 um (35575 um2), most of it the 30 pF of VB decoupling and the 7 pF lag capacitor, and its extraction adds 334.2 fF (vb_generator.wiring_fF), all from the same run. Its mirrors (the nb and pb mirrors, and M2 against the compensation diode Mw) are interdigitated with dummies at their ends, and M1 sits in an n-well of its own on VB.
+The drawn core measures 198.0 um by 104.4 um (20671 um2, th_core.area_um2), and the extraction adds 925.4 fF of wiring capacitance (th_core.wiring_fF), both from the same run. The drawn VB generator measures 205.4 um by 174.4 um (35822 um2), most of it the 30 pF of VB decoupling and the 7 pF lag capacitor, and its extraction adds 726.1 fF (vb_generator.wiring_fF), 337 fF of it between the lag capacitor's bottom plate and the vdd shield under it (signoff run of 2f115ce). Its mirrors (the nb and pb mirrors, and M2 against the compensation diode Mw) are interdigitated with dummies at their ends, and M1 sits in an n-well of its own on VB. The lag capacitor's bottom plate (w) must follow vdd, so it lies over a vdd plate on Metal4, with a vdd strip on Metal5 between it and the decoupling plates, and M2's gate (loop_in) runs on the top track beside loop_out, away from vref.
+
+The generator's own rows read as follows in the signoff run of 2f115ce, which ended SIGNOFF PASS. The schematic column is the same loop bench on the generator's schematic at tt (`signoff sim signoff/vb_generator.toml loop --schematic` at the same commit).
+
+| row (signoff/vb_generator.toml) | limit | tt | ss_cold | ff_hot | schematic, tt |
+|---|---|---|---|---|---|
+| loop_margin: phase_margin_deg at 40 uA | at least 55 deg | 60.0 | 63.0 | 56.9 | 70.0 |
+| psr37: psr37_db at 40 uA | at most -35.9 dB | -38.0 | -36.9 | -38.3 | -37.4 |
 
 ![Layout of th_core](doc/plots/th_core_layout.png)
 
@@ -235,7 +242,7 @@ The plots in doc/plots/ are drawn by `python3 scripts/plots.py --run SPEC --mode
 | pedestal | both bootstrap_switch halves and the sampling network from their schematics, joined as th_core joins them, from bench phases, VB from its generator settled in the operating point, zero differential input, then a 20 mV step for the gain | offset_mv (input-referred), gain |
 | pedestal_core | the same stimulus on the extracted th_core | offset_mv, gain |
 | stability | the VB generator's schematic (through the listed wrapper vb_generator_schematic) with the refresh load, Tian's probe between its ports loop_out and loop_in | phase_margin_deg, vb_v, dvb_dvdd_pct, psr37_db, psr111_db, psr185_db, idd_ua |
-| loop (signoff/vb_generator.toml) | the extracted VB generator alone, the stability bench's loop measurement at 40 uA | phase_margin_deg |
+| loop (signoff/vb_generator.toml) | the extracted VB generator alone, the stability bench's loop measurement and its vdd drive at 40 uA | phase_margin_deg, psr37_db, psr111_db, psr185_db |
 | clocks | the clock generator with its loads | nonoverlap_ns, p1e_lead_min_ns, p1e_lead_max_ns, ref_margin_ns, iddclk_ua and the other margins |
 | switch | one bootstrap_switch and one conventional_switch from bench phases and a 0.78 V VB | ron_ohm, ron_conv_ohm, ron_ratio, stress_v, stress_bulk_v, idle_na |
 | stress | the blocks of cutwell placed one by one, the switches and the clock generator from their schematics and the drawn VB generator from its extraction, supplies ramped from zero, run high | stress_v and stress_bulk_v of the P half over start-up and run, idle_na, idle_peak_na |
@@ -264,6 +271,6 @@ signoff/pending lists every unmet row with its best figure and every part not bu
 - switch_turn_on misses at every corner (7.56 ns at tt, 7.52 ns at ss_cold, and 1000 ns at ff_hot, where VGS ends below the row's 0.6 V floor and reaches its band after 8.06 ns). Three attempts are recorded in doc/attempts/, and the row stands as out of reach, because the use switch's width is held by the idle-current row at ff_hot.
 - switch_stress_ff_hot misses at ff_hot (1.359 V against 1.32 V), and also missed at the crossing corners ss_cold_high (1.380 V) and ff_wcs (1.360 V) in doc/crossings.rst. switch_stress holds tt and ss_cold.
 - circuit_stress_ff_hot misses at ff_hot (1.404 V). circuit_stress holds tt and ss_cold. What is left at ff_hot comes from dips below vss of nodes inside the drawn core, against a vddclk that is itself 1.32 V there. Both ff_hot rows stand as out of reach with their three attempts in doc/attempts/.
-- The VB generator is drawn, but the benches of signoff/cutwell.toml still simulate its schematic, because its extraction raises VB's ripple to about 2.5 mVpp against the 2 mV vb_ripple row (doc/failures.rst, 'VB ripple of the drawn generator'). Its layout needs a vdd shield under the lag capacitor's bottom plate.
+- The VB generator is drawn, but the benches of signoff/cutwell.toml still simulate its schematic, because its extraction raised VB's ripple to about 2.5 mVpp against the 2 mV vb_ripple row (doc/failures.rst, 'VB ripple of the drawn generator'). Its layout now has a vdd shield under the lag capacitor's bottom plate, and psr37 on its extraction reads -36.9 dB at worst, at ss_cold, where the schematic reads -36.5 dB (doc/failures.rst, 'Lag capacitor's bottom plate on the substrate'), but the ripple bench has not been run on it yet.
 - vddclk tolerates only 10 mVpp of square ripple near 37 MHz at tt, against at least 400 mVpp on vdd, so it must stay a quiet supply (doc/datasheet.md).
 - The deck's density rules were not judged on the drawn blocks, because they apply to a filled chip, and the flow's own LVS was not run on cutwell_seq.
