@@ -33,6 +33,7 @@ LAG = 68.0
 # and a vdd strip on Metal5 lies between it and the decoupling plates, 0.6 um from each.
 LAG_AT = (96.0, BASE + 1.9)
 SHIELD_MARGIN = 5.0
+SHIELD_METAL4 = 40.0
 SHIELD_STRIP = 28.0
 BIAS_CAP = 26.0
 BIAS_CAP_Y = BASE + 31.0
@@ -377,21 +378,26 @@ def vb_generator(layout):
         draw.box("V3", x, y - 0.095, x + 0.19, y + 0.095)
         draw.box("V4", x, y - 0.095, x + 0.19, y + 0.095)
 
-    # shield the bottom plate with vdd on Metal4, notched around the w feed and the loop_out tap
+    # shield the bottom plate with vdd, notched around the w feed and the loop_out tap
+    # Metal4 under the lower part and Metal2 under the rest set w's capacitance to vdd, which
+    # rejects ripple but costs phase margin: all of it on Metal4 (337 fF) left 56.9 degrees at ff_hot.
     plate = 0.6 + SHIELD_MARGIN
     left, bottom = LAG_AT[0] - plate, LAG_AT[1] - plate
     right, top = LAG_AT[0] + LAG + plate, LAG_AT[1] + LAG + 0.6
+    split = LAG_AT[1] + SHIELD_METAL4
     notch = (left, min(TRACK_Y["loop_out"] - 0.85, TRACK_Y["w"] - 0.15) - 0.6,
              LAG_AT[0] + 4.0 + 0.6, max(TRACK_Y["loop_out"] + 0.85, TRACK_Y["w"] + 0.15) + 0.6)
     draw.box("M4", left, bottom, right, LAG_AT[1])
 
-    # The kit wants a slit in Metal4 wider than 30 um (Slt.c), so the shield rises from its lower
-    # edge as strips 0.6 um apart, the least space between wide Metal4 (Mn.f).
+    # The kit wants a slit in metal wider than 30 um (Slt.c), so the shield rises from its lower
+    # edge as strips 0.6 um apart, the least space between wide metal (Mn.f).
     strips = math.ceil((right - left) / SHIELD_STRIP)
     pitch = (right - left + 0.6) / strips
     for index in range(strips):
         x = left + index * pitch
-        box_around(draw, "M4", (x, LAG_AT[1], x + pitch - 0.6, top), notch)
+        box_around(draw, "M4", (x, LAG_AT[1], x + pitch - 0.6, split), notch)
+        draw.box("M2", x, split - 2.0, x + pitch - 0.6, top)
+        draw.stack("M2", "M4", x, split - 2.0, x + pitch - 0.6, split)
 
     # guard the bottom plate from the decoupling plates on Metal5
     draw.stack("M4", "M5", left, DECOUPLING_TOP + 1.2, right, LAG_AT[1] - 1.2)
