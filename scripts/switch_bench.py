@@ -173,8 +173,10 @@ half_nodes = sorted({n for pair in half_pairs | half_bulk for n in pair if n != 
 currents = ['@n.%s.x%s.xmu.nsg13_lv_pmos[ids]' % (HALF, network) for network in 'ab']
 # Average the idle current over the last two whole periods of the input. The idle switch's
 # drain-to-source voltage is the input, so a part period would weigh one end of the range more.
-FIN = 1.875e6
-STRESS_STOP = 2.6e-6
+# The input runs at twice the function bench's frequency, so that the two periods follow VB's
+# settling at ss_cold (1.5 us) without 0.5 us more of the whole circuit.
+FIN = 3.75e6
+STRESS_STOP = 2.07e-6
 SETTLED = STRESS_STOP - 2/FIN
 
 L = []
