@@ -97,7 +97,7 @@ Small spacings in the VB generator
   The first clean LVS run still found V1.c1 at vias on the ends of gate bars, Gat.b where M1's vref bar ran close to a dummy's gate, M2.b between two drain wires of net x, and M1.d on the gate bars of single-finger devices. The bars now run 0.16 um past their vias, M1's gate via sits mid-gate, the script's spacing check covers wires of the same net, and the single-finger bars are 0.36 um wide, and DRC was clean.
 
 VB ripple of the drawn generator
-  The clean-clone run of 3eaf435, the first whose benches simulated the VB generator's extraction, read VB's ripple at 2.43 mVpp, 2.46 mVpp and 2.57 mVpp at ss_cold, tt and ff_hot against the 2 mV vb_ripple row and about 1.1 mVpp on the schematic, and the model's ripple fit at ss_cold failed its 5 % residual. A copy of the stability deck that placed the drawn generator read psr37 at 40 uA of -30.0 dB against -37.4 dB on the schematic, and -38.3 dB with every extracted capacitance removed from its netlist. Moving the 46 fF between the lag capacitor's bottom plate (net w) and the substrate to vdd in that netlist gave -33.9 dB, and moving also loop_out's capacitance to vss and loop_in's to vref gave -36.3 dB, because w and M2's gate must follow vdd at 37 MHz. The layout now has a Metal4 plate on vdd under the lag capacitor and keeps loop_in away from vref (next note). The benches of signoff/cutwell.toml still simulate the generator's schematic until the ripple bench has run on the new extraction, and the item stays on the pending list.
+  The clean-clone run of 3eaf435, the first whose benches simulated the VB generator's extraction, read VB's ripple at 2.43 mVpp, 2.46 mVpp and 2.57 mVpp at ss_cold, tt and ff_hot against the 2 mV vb_ripple row and about 1.1 mVpp on the schematic, and the model's ripple fit at ss_cold failed its 5 % residual. A copy of the stability deck that placed the drawn generator read psr37 at 40 uA of -30.0 dB against -37.4 dB on the schematic, and -38.3 dB with every extracted capacitance removed from its netlist. Moving the 46 fF between the lag capacitor's bottom plate (net w) and the substrate to vdd in that netlist gave -33.9 dB, and moving also loop_out's capacitance to vss and loop_in's to vref gave -36.3 dB, because w and M2's gate must follow vdd at 37 MHz. The layout now has a vdd shield under the lag capacitor and keeps loop_in away from vref (next note). With the generator's extraction back in every cutwell bench, ``signoff sim signoff/cutwell.toml ripple --corner tt,ss_cold,ff_hot`` at commit 8cc57b3 read VB's ripple at 1.22 mVpp, 1.29 mVpp and 1.21 mVpp, and the model's ripple fit held at every corner (model_error_db 0.60 dB, 0.52 dB and 0.78 dB).
 
 Lag capacitor's bottom plate on the substrate
   With a vdd drive added to the loop bench, psr37 of the extracted generator at 40 uA read -30.0 dB, -29.9 dB and -29.8 dB at tt, ss_cold and ff_hot (the loop bench of 2f115ce on the layout of 0d2b713). The lag capacitor's bottom plate (w) had 45.7 fF to the substrate and its edge faced the decoupling plates (vss) across 1 um of Metal5, and loop_in ran beside vref for 52 um (7.7 fF), while w and loop_in must both follow vdd at 37 MHz. A vdd plate on Metal4 now lies under the bottom plate and 5 um past it on three sides, drawn as strips 0.6 um apart because the kit wants a slit in Metal4 wider than 30 um (Slt.c). The lag capacitor moved up 1.2 um to make room for a vdd strip on Metal5 toward the decoupling plates, and loop_in and loop_out took the top two tracks, with vref below pb and w. The signoff run of 2f115ce read psr37 at -38.0 dB, -36.9 dB and -38.3 dB, slightly better than the schematic, because the plate ties w to vdd with 337 fF. That capacitance also lowered loop_margin from 68.2, 69.8 and 66.2 degrees to 60.0, 63.0 and 56.9 degrees. A trial with the plate alone, 2 um past the bottom plate and with the old track order, read -35.4 dB at ss_cold, short of the row. The whole shield on Metal2 instead, about 85 fF from w, gave the margin back (67.2, 69.1 and 65.2 degrees) but read psr37 at -35.2 dB, -34.7 dB and -35.2 dB, short of the row again (a signoff run of signoff/vb_generator.toml on that layout). The shield is now Metal4 under the lower 40 um of the bottom plate and Metal2 under the rest, 234.7 fF from w to vdd, and the signoff run of e3663ab read loop_margin at 62.7, 65.4 and 60.0 degrees and psr37 at -37.0 dB, -36.1 dB and -37.2 dB.

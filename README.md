@@ -23,7 +23,7 @@ The start-up sequencer cutwell_seq (rtl/cutwell_seq.sv, synthesisable SystemVeri
 
 ## Results
 
-The core th_core (both switch halves and the sampling network) is drawn, and every bench of signoff/cutwell.toml that places it simulates its extraction (Magic, capacitance only). The VB generator is drawn too and is signed off on its own in signoff/vb_generator.toml, but the cutwell benches still simulate its schematic, because its extraction before the vdd shield raised VB's ripple above the vb_ripple row (Unmet and skipped). The clock generator and the conventional switch are schematics with the kit's junction areas and estimated wire loads. The view column says which netlist each figure comes from. The specification sets the VGS spread, the supply current, the ripple margin and the pedestal on schematic transistors. The first three are read from benches that place th_core, so on its extraction, which adds the drawn wiring to the same devices. The pedestal is a mismatch figure, and the extraction averages the kit's per-instance length and width offsets over single fingers and reads several times lower, so that row is judged on the schematic core, and the extracted core has a row of its own.
+The core th_core (both switch halves and the sampling network) is drawn, and every bench of signoff/cutwell.toml that places it simulates its extraction (Magic, capacitance only). The VB generator is drawn too, is signed off on its own in signoff/vb_generator.toml, and every cutwell bench that places it simulates its extraction. The stability rows stay on its schematic, where the specification sets them, through the listed wrapper vb_generator_schematic. The clock generator and the conventional switch are schematics with the kit's junction areas and estimated wire loads. The view column says which netlist each figure comes from. The specification sets the VGS spread, the supply current, the ripple margin and the pedestal on schematic transistors. The first three are read from benches that place th_core, so on its extraction, which adds the drawn wiring to the same devices. The pedestal is a mismatch figure, and the extraction averages the kit's per-instance length and width offsets over single fingers and reads several times lower, so that row is judged on the schematic core, and the extracted core has a row of its own.
 
 | row | limit | tt | ss_cold | ff_hot | view |
 |---|---|---|---|---|---|
@@ -70,14 +70,14 @@ Rows of the project's own:
 
 Every figure in these tables comes from one run of `.ci/run` on a clean clone of commit 1dad03b, which ran `signoff run` on signoff/cutwell.toml (tt: 1.2 V, 27 C; ss_cold: ss, 1.08 V, -40 C, wcs passives; ff_hot: ff, 1.32 V, 85 C, bcs passives), signoff/th_core.toml and signoff/vb_generator.toml. The first ended SIGNOFF OPEN with every failed item on the pending list, and the other two SIGNOFF PASS. signoff's values.csv labels the cutwell rows "schematic" whenever any cell of a bench is a schematic, so the view column above names the extracted cells. The pedestal rows are the sigma of 30 fixed-seed mismatch samples. The stress rows at tt and ss_cold gate CI. The three rows that are missed (switch_turn_on and the two stress rows at ff_hot) stand as out of reach, each with three recorded attempts (doc/attempts/). The sequencer's rows run once, on the RTL and on the routed block.
 
-The drawn core measures 198.0 um by 104.4 um (20671 um2, th_core.area_um2), and the extraction adds 925.4 fF of wiring capacitance (th_core.wiring_fF), both from the same run. The drawn VB generator measures 205.4 um by 174.4 um (35822 um2), most of it the 30 pF of VB decoupling and the 7 pF lag capacitor, and its extraction adds 726.1 fF (vb_generator.wiring_fF), 337 fF of it between the lag capacitor's bottom plate and the vdd shield under it (signoff run of 2f115ce). Its mirrors (the nb and pb mirrors, and M2 against the compensation diode Mw) are interdigitated with dummies at their ends, and M1 sits in an n-well of its own on VB. The lag capacitor's bottom plate (w) must follow vdd, so it lies over a vdd plate on Metal4, with a vdd strip on Metal5 between it and the decoupling plates, and M2's gate (loop_in) runs on the top track beside loop_out, away from vref.
+The drawn core measures 198.0 um by 104.4 um (20671 um2, th_core.area_um2), and the extraction adds 925.4 fF of wiring capacitance (th_core.wiring_fF), both from the same run. The drawn VB generator measures 205.4 um by 174.4 um (35822 um2), most of it the 30 pF of VB decoupling and the 7 pF lag capacitor, and its extraction adds 652.8 fF (vb_generator.wiring_fF), 234.7 fF of it between the lag capacitor's bottom plate and the vdd shield under it (signoff run of e3663ab). Its mirrors (the nb and pb mirrors, and M2 against the compensation diode Mw) are interdigitated with dummies at their ends, and M1 sits in an n-well of its own on VB. The lag capacitor's bottom plate (w) must follow vdd, so it lies over a vdd shield, Metal4 under its lower 40 um and Metal2 under the rest, with a vdd strip on Metal5 between it and the decoupling plates, and M2's gate (loop_in) runs on the top track beside loop_out, away from vref. The shield's share on Metal4 sets w's capacitance to vdd, which rejects ripple and costs phase margin, and doc/failures.rst gives the three layouts that were tried.
 
-The generator's own rows read as follows in the signoff run of 2f115ce, which ended SIGNOFF PASS. The schematic column is the same loop bench on the generator's schematic at tt (`signoff sim signoff/vb_generator.toml loop --schematic` at the same commit).
+The generator's own rows read as follows in the signoff run of e3663ab, which ended SIGNOFF PASS. The schematic column is the same loop bench on the generator's schematic at tt (`signoff sim signoff/vb_generator.toml loop --schematic` at commit 2f115ce, whose schematic is the same).
 
 | row (signoff/vb_generator.toml) | limit | tt | ss_cold | ff_hot | schematic, tt |
 |---|---|---|---|---|---|
-| loop_margin: phase_margin_deg at 40 uA | at least 55 deg | 60.0 | 63.0 | 56.9 | 70.0 |
-| psr37: psr37_db at 40 uA | at most -35.9 dB | -38.0 | -36.9 | -38.3 | -37.4 |
+| loop_margin: phase_margin_deg at 40 uA | at least 55 deg | 62.7 | 65.4 | 60.0 | 70.0 |
+| psr37: psr37_db at 40 uA | at most -35.9 dB | -37.0 | -36.1 | -37.2 | -37.4 |
 
 ![Layout of th_core](doc/plots/th_core_layout.png)
 
@@ -93,7 +93,7 @@ The sfdr bench prints floor_dbc, the largest bin of the record that is no harmon
 
 ### Pedestal on the schematic and on the drawn core
 
-The specification sets the pedestal row on schematic transistors, and it is judged there. The pedestal bench places both bootstrap_switch halves and the sampling network from their schematics, joined as th_core joins them, with its phases and VB from bench sources through real impedances and edges and no start-up. VB comes from the VB generator and is common to both halves, so a mismatch inside the generator moves both halves' gate drive alike and adds no differential offset of its own. The pedestal_core bench runs the same stimulus on the extracted th_core, for the row pedestal_sigma_extracted at tt.
+The specification sets the pedestal row on schematic transistors, and it is judged there. The pedestal bench places both bootstrap_switch halves and the sampling network from their schematics, joined as th_core joins them, with its phases from bench sources through real impedances and edges and no start-up. VB comes from the VB generator's extraction, settled in the operating point, and is common to both halves, so a mismatch inside the generator moves both halves' gate drive alike and, to first order, adds no differential offset of its own. The pedestal_core bench runs the same stimulus on the extracted th_core, for the row pedestal_sigma_extracted at tt.
 
 The two views differ because of how the kit's MOS model draws mismatch. It scales its threshold and mobility draws with the device's area, but draws the length and width offsets (2 nm and 4 nm, one sigma) once per instance whatever its width, so a multi-finger schematic device takes one offset on all its fingers, while the extraction splits it into single fingers that average theirs. `make pedestal-offsets` runs both benches at tt with 30 samples, with the kit's mismatch and with those two offsets set to zero by a later .param (config/pedestal_offsets.toml), which ngspice takes in place of the kit's. Its run at commit 3eaf435 read:
 
@@ -271,6 +271,5 @@ signoff/pending lists every unmet row with its best figure and every part not bu
 - switch_turn_on misses at every corner (7.56 ns at tt, 7.52 ns at ss_cold, and 1000 ns at ff_hot, where VGS ends below the row's 0.6 V floor and reaches its band after 8.06 ns). Three attempts are recorded in doc/attempts/, and the row stands as out of reach, because the use switch's width is held by the idle-current row at ff_hot.
 - switch_stress_ff_hot misses at ff_hot (1.359 V against 1.32 V), and also missed at the crossing corners ss_cold_high (1.380 V) and ff_wcs (1.360 V) in doc/crossings.rst. switch_stress holds tt and ss_cold.
 - circuit_stress_ff_hot misses at ff_hot (1.404 V). circuit_stress holds tt and ss_cold. What is left at ff_hot comes from dips below vss of nodes inside the drawn core, against a vddclk that is itself 1.32 V there. Both ff_hot rows stand as out of reach with their three attempts in doc/attempts/.
-- The VB generator is drawn, but the benches of signoff/cutwell.toml still simulate its schematic, because its extraction raised VB's ripple to about 2.5 mVpp against the 2 mV vb_ripple row (doc/failures.rst, 'VB ripple of the drawn generator'). Its layout now has a vdd shield under the lag capacitor's bottom plate, and psr37 on its extraction reads -36.9 dB at worst, at ss_cold, where the schematic reads -36.5 dB (doc/failures.rst, 'Lag capacitor's bottom plate on the substrate'), but the ripple bench has not been run on it yet.
 - vddclk tolerates only 10 mVpp of square ripple near 37 MHz at tt, against at least 400 mVpp on vdd, so it must stay a quiet supply (doc/datasheet.md).
 - The deck's density rules were not judged on the drawn blocks, because they apply to a filled chip, and the flow's own LVS was not run on cutwell_seq.
