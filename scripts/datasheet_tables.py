@@ -65,6 +65,7 @@ TABLES = {
         ("VB generator phase margin", "worst of 0, 10 and 40 uA load", "vb_phase_margin", 1),
         ("dVB/dvdd at DC", "vdd 1.0 V to 1.4 V, worst load", "vb_supply_slope", 2),
         ("Phase margin of the drawn VB generator", "40 uA load", "loop_margin", 1),
+        ("VB over vdd at 37 MHz, drawn VB generator", "40 uA load, lumped refresh load", "psr37", 1),
     ],
     "clock": [
         ("Non-overlap of p1 and p2", "smaller of the two gaps", "clock_nonoverlap", 2),

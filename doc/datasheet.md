@@ -139,6 +139,7 @@ Gate drive and VB:
 | VB generator phase margin | worst of 0, 10 and 40 uA load | >= 55 | 68.5 | 70.0 | 71.6 | deg | met | schematic | CI 1dad03b |
 | dVB/dvdd at DC | vdd 1.0 V to 1.4 V, worst load | <= 2 | 0.20 | 0.21 | 0.32 | % | met | schematic | CI 1dad03b |
 | Phase margin of the drawn VB generator | 40 uA load | >= 55 | 66.2 | 68.2 | 69.8 | deg | met | extracted | CI 1dad03b |
+| VB over vdd at 37 MHz, drawn VB generator | 40 uA load, lumped refresh load | <= -35.9 |  |  |  | dB | no figure |  |  |
 <!-- end of table gate -->
 
 Clock phases:
