@@ -7,7 +7,7 @@ PYTHON ?= python3
 # Python with the klayout module, for the layout and the LU.b measurement
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: sim test pytest lock deps layout lub $(BENCHES) logic flow ripple-reltol model-speed generated clean supply-ripple plots datasheet pedestal-whole pedestal-offsets start-mismatch
+.PHONY: sim test pytest lock deps layout lub $(BENCHES) logic flow ripple-reltol model-speed generated clean supply-ripple plots datasheet pedestal-whole pedestal-offsets start-mismatch vgs-nodes
 
 # Install the Python packages that the scripts and tests import
 deps:
@@ -44,6 +44,11 @@ pedestal-offsets: layout
 # second sample once stopped at 0.84 ns of the clock supply's ramp. CI does not run it.
 start-mismatch: layout
 	signoff sim $(CONFIG) sfdr --corner ss_cold --samples 2 -j 3 --out build/start_mismatch
+
+# Rerun the vgs deck at one corner with the P half's plates written out, and print what C_X gives up in each track; CI does not run it
+vgs-nodes: layout
+	signoff sim config/vgs_nodes.toml vgs_nodes --corner $(CORNER) -j 1 --out build/vgs_nodes
+	$(PYTHON) scripts/vgs_nodes.py build/vgs_nodes/spec/vgs_nodes/$(CORNER)/nodes.txt
 
 # Measure the ripple that each supply may carry, at tt, two simulations at a time; CI does not run it
 supply-ripple: layout

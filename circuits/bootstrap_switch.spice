@@ -17,7 +17,7 @@ XMNB out b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; its input ld stops a thresho
 * boost network
 .subckt boost_network in gate t b vb use ground refb vddclk vss
 * boost capacitor
-XCX t b cap_cmim w=36.5u l=36.5u ; 2 pF against about 110 fF on the gate node sets the input term of the VGS spread
+XCX t b cap_cmim w=38.1u l=36.5u ; 2.09 pF against about 90 fF from the boosted node to nets that stay put sets the input term of the VGS spread; as wide as the network allows
 
 * refresh from VB
 XMR1 r refb vb r sg13_lv_pmos w=2u l=0.13u ng=1 ; about 2 kohm in series with XMR2, tau 8 ns against a 50 ns refresh

@@ -25,7 +25,7 @@ Xpdn pd pdn vddclk vss conventional_inverter
 Xpdv pdn pdv vddclk vss conventional_inverter
 
 * boost capacitor
-XC t b cap_cmim w=36.5u l=36.5u ; same 2 pF as each Cutwell network
+XC t b cap_cmim w=36.5u l=36.5u ; 2 pF, within 5 % of each Cutwell network
 
 * recharge from vdd
 * Only the recharge path sits on vdd, so the comparison with Cutwell differs in where the boost

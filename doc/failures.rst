@@ -66,6 +66,9 @@ Third attempt at the stress over the run
   At tt and ss_cold the stress bench read 1.280 V and 1.287 V, against 1.274 V and 1.287 V in the clean-clone run of 9eba285. The clocks bench met every row at tt, ss_cold and ff_hot with the figures of that run (refresh margin 5.13 ns, 9.70 ns and 3.22 ns), but at ff_hot the time from gnd's rise to pd's rise fell from 0.58 ns to 0.10 ns. The switch bench drives the phases from its own sources and read 1.360 V at ff_hot, as before.
   The change was not taken, because it misses the row at ff_hot. There vddclk is itself 1.32 V, so any node that rings below vss against a device gated from vddclk, or above vddclk against one held at vss, exceeds the bound, and the dips that remain come from XMD2 and XMU in the drawn core and from the NOR's stack. circuit_stress stays open at 1.404 V (ff_hot) with three attempts recorded, whose best reached 1.360 V.
 
+Input term of the VGS spread at ff_hot
+  The vgs bench read a spread of 25.32 mV at ff_hot against the 25 mV aim, 23.03 mV of it from the input level (``signoff sim signoff/cutwell.toml vgs --corner ff_hot``). A copy of its deck that writes the P half's plates and local nodes (``make vgs-nodes CORNER=ff_hot``) showed that C_X held the same voltage before every use and that the bottom plate followed the input to within 0.12 mV, while C_X gave up 77 mV at 0.275 V input and 100 mV at 0.725 V. The cause is charge drawn by about 90 fF from the boosted node to nets that do not follow the input: 24 fF of overlap and fringe from Ms's gate to its input side, 37 fF of extracted wiring, and the devices' junctions and overlaps. C_X is now 38.1 um by 36.5 um (2.09 pF), as wide as the network allows, and the same bench reads 24.38 mV at ff_hot, 20.54 mV at tt and 17.65 mV at ss_cold (doc/attempts/vgs_spread_1.rst).
+
 Layout
 ------
 

@@ -402,8 +402,11 @@ class Router:
 
 
 # Placement in the half cell's coordinates
-CAP_SIDE = 36.5
-CAP_X = -WIDTH + 1.1          # MIM lower left corner of network A
+CAP_SIDE = 36.5              # MIM height
+# The MIM's plate runs to 0.2 um inside the half's edge and to 1 um from the top plate tap,
+# since a larger C_X lowers the input term of the VGS spread at ff_hot.
+CAP_WIDTH = 38.1
+CAP_X = -WIDTH + 0.8          # MIM lower left corner of network A
 CAP_Y = 5.3
 ROWS_X = -25.0
 PD_X = -26.2                  # pd column, reserved through both networks
@@ -485,14 +488,14 @@ def draw_network(layout):
         raise RuntimeError(f"network rows reach y = {top:.2f}, above {NETWORK_TOP}")
 
     # boost capacitor and its plate taps
-    canvas.place("cmim", {"w": f"{CAP_SIDE:g}u", "l": f"{CAP_SIDE:g}u"}, CAP_X, CAP_Y)
-    plate_right = CAP_X + CAP_SIDE + 0.6
+    canvas.place("cmim", {"w": f"{CAP_WIDTH:g}u", "l": f"{CAP_SIDE:g}u"}, CAP_X, CAP_Y)
+    plate_right = CAP_X + CAP_WIDTH + 0.6
     t_x, b_x = router.columns["t"][0], router.columns["b"][0]
     t_y = rows[1].y + rows[1].height / 2
     b_y = rows[2].y + rows[2].height / 2
-    canvas.box("Metal5", CAP_X + CAP_SIDE, b_y - 0.5, b_x + 0.5, b_y + 0.5)
+    canvas.box("Metal5", CAP_X + CAP_WIDTH, b_y - 0.5, b_x + 0.5, b_y + 0.5)
     canvas.via(3, 5, b_x, b_y)
-    canvas.box("TopMetal1", CAP_X + CAP_SIDE - 0.5, t_y - 0.82, t_x + 0.82, t_y + 0.82)
+    canvas.box("TopMetal1", CAP_X + CAP_WIDTH - 0.5, t_y - 0.82, t_x + 0.82, t_y + 0.82)
     canvas.square("TopVia1", t_x, t_y, 0.42)
     canvas.square("Metal5", t_x, t_y, 1.0)
     canvas.via(3, 5, t_x, t_y)
