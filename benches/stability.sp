@@ -21,9 +21,9 @@ Itian 0 y2 dc 0 ac {ti}
 
 * load
 Iload vb 0 dc {iload}
-* The two 2 pF boost capacitors, each behind its refresh switch, are lumped as 4 pF through 2 kohm.
+* The two 2.1 pF boost capacitors, each behind its refresh switch, are lumped as 4.2 pF through 2 kohm.
 Rrefresh vb vbr 2k
-XCrefresh vbr 0 cap_cmim w=51.6u l=51.6u
+XCrefresh vbr 0 cap_cmim w=52.75u l=52.75u
 
 .control
 save v(vb) v(vdd) i(vsup) v(y) v(y2) i(vtian)

@@ -21,7 +21,7 @@ Itian 0 y2 dc 0 ac {ti}
 * load and the lumped refresh capacitors
 Iload vb 0 dc {iload}
 Rrefresh vb vbr 2k
-XCrefresh vbr 0 cap_cmim w=51.6u l=51.6u
+XCrefresh vbr 0 cap_cmim w=52.75u l=52.75u
 
 .control
 save v(vb) v(vdd) v(y) v(y2) i(vtian)

@@ -1,6 +1,6 @@
 # Cutwell
 
-Cutwell is a differential bootstrapped track-and-hold on IHP SG13G2 (sg13_lv devices, rsil, cap_cmim), the 20 MS/s sampling front end of a monitor ADC that sits beside noisy SerDes logic. Its input switches are boosted by switched-capacitor gate biasing. Each switch half has two identical boost networks that take turns: while one holds its 2 pF boost capacitor C_X across the switch's gate and source, the other recharges C_X to VB. VB comes from a folded PMOS flipped-voltage follower fed from a reference, not from the 1.2 V supply, so ripple on vdd reaches the gate drive only through the generator's rejection. A conventional bootstrapped switch, recharged from vdd in every hold phase, is built beside it for comparison.
+Cutwell is a differential bootstrapped track-and-hold on IHP SG13G2 (sg13_lv devices, rsil, cap_cmim), the 20 MS/s sampling front end of a monitor ADC that sits beside noisy SerDes logic. Its input switches are boosted by switched-capacitor gate biasing. Each switch half has two identical boost networks that take turns: while one holds its 2.1 pF boost capacitor C_X across the switch's gate and source, the other recharges C_X to VB. VB comes from a folded PMOS flipped-voltage follower fed from a reference, not from the 1.2 V supply, so ripple on vdd reaches the gate drive only through the generator's rejection. A conventional bootstrapped switch, recharged from vdd in every hold phase, is built beside it for comparison.
 
 The technique is the switched-capacitor gate biasing of *Energy Saving Techniques for Energy Constrained CMOS Circuits and Systems* (Chapter 2, Sections 2.3.1, 2.3.2 and 2.4.1), applied to a sampling switch.
 

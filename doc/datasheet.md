@@ -1,6 +1,6 @@
 # Cutwell datasheet
 
-Cutwell is a differential bootstrapped track-and-hold on IHP SG13G2 for a 20 MS/s monitor ADC. It samples a 0.9 Vppd input near Nyquist with at least 66 dBc SFDR while its 1.2 V supply carries digital ripple. Each input switch is boosted by one of two 2 pF boost capacitors that take turns. While one sits across the switch's gate and source, the other is recharged to VB, which a flipped-voltage-follower generator makes from a reference and not from the supply. Ripple on vdd therefore reaches the gate drive only through the generator's rejection.
+Cutwell is a differential bootstrapped track-and-hold on IHP SG13G2 for a 20 MS/s monitor ADC. It samples a 0.9 Vppd input near Nyquist with at least 66 dBc SFDR while its 1.2 V supply carries digital ripple. Each input switch is boosted by one of two 2.1 pF boost capacitors that take turns. While one sits across the switch's gate and source, the other is recharged to VB, which a flipped-voltage-follower generator makes from a reference and not from the supply. Ripple on vdd therefore reaches the gate drive only through the generator's rejection.
 
 The sampling is bottom-plate. The falling edge of p1e opens the output-side switches and is the sampling instant. In hold the two input-side plates are shorted, so the next stage sees outp - outn = -g (inp - inn) with g of about 0.65 for a load of 0.5 pF on each output. Full scale is 0.9 Vppd at the input, so dBc and dBFS are the same number for a full-scale input. You read the outputs at the end of the hold phase.
 
@@ -54,7 +54,7 @@ The ports of the start-up sequencer cutwell_seq:
 
 ## Starting and stopping
 
-You start the IP by raising en. cutwell_seq then raises vb_en and run together, so that both boost networks load VB from the moment it starts to rise, and raises ready 48 clk cycles later (2.4 us at 20 MHz). That delay is longer than the start-up time at every corner (see the tables below), so every sample that follows ready is valid. When en falls, cutwell_seq drops vb_en, run and ready at once. If you drive vb_en and run without the sequencer, raise them together. A late run joins an unrefreshed 2 pF boost capacitor in each half to VB at the first toggle, VB dips by about 0.13 V, and the start-up time in the tables no longer applies, because it is measured with run high from the start.
+You start the IP by raising en. cutwell_seq then raises vb_en and run together, so that both boost networks load VB from the moment it starts to rise, and raises ready 48 clk cycles later (2.4 us at 20 MHz). That delay is longer than the start-up time at every corner (see the tables below), so every sample that follows ready is valid. When en falls, cutwell_seq drops vb_en, run and ready at once. If you drive vb_en and run without the sequencer, raise them together. A late run joins an unrefreshed 2.1 pF boost capacitor in each half to VB at the first toggle, VB dips by about 0.13 V, and the start-up time in the tables no longer applies, because it is measured with run high from the start.
 
 ## Operating conditions
 
