@@ -27,20 +27,20 @@ The core th_core (both switch halves and the sampling network) is drawn, and eve
 
 | row | limit | tt | ss_cold | ff_hot | view |
 |---|---|---|---|---|---|
-| function_tt: error_pct | at most 0.5 % FS, tt | 0.0003 | | | extracted th_core in the whole circuit, sequencer in d_cosim |
-| function: error_pct | at most 0.5 % FS | 0.0003 | 0.0006 | 0.0027 | extracted th_core in the whole circuit, sequencer in d_cosim |
-| function_gain: gain | at least 0.6 | 0.650 | 0.652 | 0.648 | extracted th_core in the whole circuit, sequencer in d_cosim |
-| startup: startup_us | at most 2 us | 1.34 | 1.50 | 1.19 | extracted th_core in the whole circuit, sequencer in d_cosim |
-| sfdr: sfdr_dbc | at least 66 dBc, extracted | 97.1 | 89.9 | 85.1 | extracted th_core |
-| sfdr_70 (stretch): sfdr_dbc | at least 70 dBc, tt | 97.1 | | | extracted th_core |
-| supply_current: supply_ua | at most 250 uA, tt | 101.2 | | | extracted th_core in the whole circuit |
-| ripple_spur: spur_dbfs | at most -72 dBFS, extracted | -114.0 | -113.2 | -113.3 | extracted th_core |
-| ripple_margin: margin_db | at least 10 dB | 35.1 | 41.5 | 28.9 | extracted th_core against the conventional schematic |
-| model_agreement: model_error_db | at most 3 dB | 0.56 | 0.56 | 0.77 | model against the extracted th_core |
-| vgs_spread: spread_mv | at most 40 mV | 21.3 | 18.4 | 25.3 | extracted th_core |
-| pedestal_sigma: offset_mv, sigma of 30 | at most 1 mV | 0.142 | 0.091 | 0.203 | schematic core |
-| vb_phase_margin: phase_margin_deg, worst of 0, 10, 40 uA | at least 55 deg | 70.0 | 71.6 | 68.5 | schematic generator |
-| sndr_model (stretch): sndr_db, kT/C noise estimated | at least 64 dB, tt | 67.1 (estimate) | | | model |
+| function_tt: error_pct | at most 0.5 % FS, tt | 0.0003 | | | extracted th_core and vb_generator in the whole circuit, sequencer in d_cosim |
+| function: error_pct | at most 0.5 % FS | 0.0003 | 0.0006 | 0.0027 | extracted th_core and vb_generator in the whole circuit, sequencer in d_cosim |
+| function_gain: gain | at least 0.6 | 0.650 | 0.652 | 0.648 | extracted th_core and vb_generator in the whole circuit, sequencer in d_cosim |
+| startup: startup_us | at most 2 us | 1.29 | 1.40 | 1.19 | extracted th_core and vb_generator in the whole circuit, sequencer in d_cosim |
+| sfdr: sfdr_dbc | at least 66 dBc, extracted | 96.1 | 86.6 | 85.1 | extracted th_core and vb_generator |
+| sfdr_70 (stretch): sfdr_dbc | at least 70 dBc, tt | 96.1 | | | extracted th_core and vb_generator |
+| supply_current: supply_ua | at most 250 uA, tt | 101.6 | | | extracted th_core and vb_generator in the whole circuit |
+| ripple_spur: spur_dbfs | at most -72 dBFS, extracted | -114.2 | -113.5 | -113.5 | extracted th_core and vb_generator |
+| ripple_margin: margin_db | at least 10 dB | 35.3 | 41.7 | 29.0 | extracted th_core and vb_generator against the conventional schematic |
+| model_agreement: model_error_db | at most 3 dB | 0.62 | 0.56 | 0.80 | model against the extracted th_core and vb_generator |
+| vgs_spread: spread_mv | at most 40 mV | 20.5 | 17.7 | 24.4 | extracted th_core and vb_generator |
+| pedestal_sigma: offset_mv, sigma of 30 | at most 1 mV | 0.161 | 0.107 | 0.229 | schematic core, extracted vb_generator |
+| vb_phase_margin: phase_margin_deg, worst of 0, 10, 40 uA | at least 55 deg | 70.2 | 71.6 | 68.7 | schematic generator |
+| sndr_model (stretch): sndr_db, kT/C noise estimated | at least 64 dB, tt | 67.2 (estimate) | | | model |
 | sequencer_bench: failures | 0, once | 0 | | | RTL |
 | flow_setup: setup_slack_ns | at least 0, slow corner, 5 % derate | 38.87 | | | routed |
 | flow_hold: hold_slack_ns | at least 0, fast corner, 5 % derate | 0.10 | | | routed |
@@ -51,32 +51,33 @@ Rows of the project's own:
 | row | limit | tt | ss_cold | ff_hot | view |
 |---|---|---|---|---|---|
 | core_gain: gain (signoff/th_core.toml) | at least 0.6 | 0.650 | 0.651 | 0.648 | extracted th_core |
-| loop_margin: phase_margin_deg at 40 uA (signoff/vb_generator.toml) | at least 55 deg | 68.2 | 69.8 | 66.2 | extracted vb_generator |
-| pedestal_sigma_extracted: offset_mv, sigma of 30 | at most 1 mV, tt | 0.0458 | | | extracted th_core |
-| switch_turn_on: turn_on_ns | at most 5 ns | 7.56 (missed) | 7.52 (missed) | 1000 (missed, VGS below 0.6 V) | extracted th_core |
-| startup_spread: startup_us, 2 samples | 0.6 us to 1.75 us, ss_cold | | 1.497 to 1.497 | | extracted th_core in the whole circuit |
-| startup_vb: vb_v, 2 samples | 0.65 V to 1.03 V, ss_cold | | 0.834 to 0.838 | | extracted th_core in the whole circuit |
-| startup_refreshes: refreshes, 2 samples | at least 10, ss_cold | | 20 | | extracted th_core in the whole circuit |
+| loop_margin: phase_margin_deg at 40 uA (signoff/vb_generator.toml) | at least 55 deg | 62.9 | 65.5 | 60.2 | extracted vb_generator |
+| psr37: psr37_db at 40 uA (signoff/vb_generator.toml) | at most -35.9 dB | -37.0 | -36.1 | -37.2 | extracted vb_generator |
+| pedestal_sigma_extracted: offset_mv, sigma of 30 | at most 1 mV, tt | 0.0526 | | | extracted th_core and vb_generator |
+| switch_turn_on: turn_on_ns | at most 5 ns | 7.52 (missed) | 7.49 (missed) | 1000 (missed, VGS below 0.6 V) | extracted th_core and vb_generator |
+| startup_spread: startup_us, 2 samples | 0.6 us to 1.75 us, ss_cold | | 1.347 to 1.397 | | extracted th_core and vb_generator in the whole circuit |
+| startup_vb: vb_v, 2 samples | 0.65 V to 1.03 V, ss_cold | | 0.834 to 0.834 | | extracted th_core and vb_generator in the whole circuit |
+| startup_refreshes: refreshes, 2 samples | at least 10, ss_cold | | 20 | | extracted th_core and vb_generator in the whole circuit |
 | clock_nonoverlap: nonoverlap_ns | at least 0.5 ns | 3.41 | 6.55 | 2.07 | schematic |
 | clock_p1e_lead_min, clock_p1e_lead_max | 0.3 ns to 1 ns | 0.51 to 0.57 | 0.64 to 0.72 | 0.44 to 0.48 | schematic |
 | clock_refresh_margin: ref_margin_ns | at least 1 ns | 5.13 | 9.70 | 3.22 | schematic |
 | vb_supply_slope: dvb_dvdd_pct, worst of 0, 10, 40 uA | at most 2 % | 0.21 | 0.32 | 0.20 | schematic generator |
-| vb_ripple: vb_ripple_mvpp | at most 2 mV | 1.07 | 1.14 | 1.06 | schematic generator, extracted th_core as its load |
-| circuit_stress, circuit_stress_ff_hot: stress_v of the P half, whole circuit | at most 1.32 V | 1.291 | 1.287 | 1.404 (missed) | schematic |
-| circuit_idle_current: idle_na, whole circuit | at most 1 nA | 0.0134 | 0.00006 | 0.848 | schematic |
-| switch_stress, switch_stress_ff_hot: stress_v | at most 1.32 V | 1.255 | 1.297 | 1.359 (missed) | schematic |
+| vb_ripple: vb_ripple_mvpp | at most 2 mV | 1.22 | 1.30 | 1.22 | extracted th_core and vb_generator |
+| circuit_stress, circuit_stress_ff_hot: stress_v of the P half, whole circuit | at most 1.32 V | 1.291 | 1.282 | 1.403 (missed) | schematic blocks, extracted vb_generator |
+| circuit_idle_current: idle_na, whole circuit | at most 1 nA | 0.0147 | 0.00006 | 0.878 | schematic blocks, extracted vb_generator |
+| switch_stress, switch_stress_ff_hot: stress_v | at most 1.32 V | 1.255 | 1.298 | 1.359 (missed) | schematic |
 | switch_idle_current: idle_na | at most 1 nA | 0.0106 | 0.00001 | 0.771 | schematic |
-| conventional_ron_match: ron_ratio | 0.9 to 1.1, tt | 1.069 | | | schematic |
+| conventional_ron_match: ron_ratio | 0.9 to 1.1, tt | 1.084 | | | schematic |
 
-Every figure in these tables comes from one run of `.ci/run` on a clean clone of commit 1dad03b, which ran `signoff run` on signoff/cutwell.toml (tt: 1.2 V, 27 C; ss_cold: ss, 1.08 V, -40 C, wcs passives; ff_hot: ff, 1.32 V, 85 C, bcs passives), signoff/th_core.toml and signoff/vb_generator.toml. The first ended SIGNOFF OPEN with every failed item on the pending list, and the other two SIGNOFF PASS. signoff's values.csv labels the cutwell rows "schematic" whenever any cell of a bench is a schematic, so the view column above names the extracted cells. The pedestal rows are the sigma of 30 fixed-seed mismatch samples. The stress rows at tt and ss_cold gate CI. The three rows that are missed (switch_turn_on and the two stress rows at ff_hot) stand as out of reach, each with three recorded attempts (doc/attempts/). The sequencer's rows run once, on the RTL and on the routed block.
+Every figure in these tables comes from one run of `.ci/run` on a clean clone of commit 5c96b39, which ran `signoff run` on signoff/cutwell.toml (tt: 1.2 V, 27 C; ss_cold: ss, 1.08 V, -40 C, wcs passives; ff_hot: ff, 1.32 V, 85 C, bcs passives), signoff/th_core.toml and signoff/vb_generator.toml. The first ended SIGNOFF OPEN with every failed item on the pending list, and the other two SIGNOFF PASS. signoff's values.csv labels the cutwell rows "schematic" whenever any cell of a bench is a schematic, so the view column above names the extracted cells. The pedestal rows are the sigma of 30 fixed-seed mismatch samples. The stress rows at tt and ss_cold gate CI. The three rows that are missed (switch_turn_on and the two stress rows at ff_hot) stand as out of reach, each with three recorded attempts (doc/attempts/). The sequencer's rows run once, on the RTL and on the routed block.
 
-The drawn core measures 198.0 um by 104.4 um (20671 um2, th_core.area_um2), and the extraction adds 925.4 fF of wiring capacitance (th_core.wiring_fF), both from the same run. The drawn VB generator measures 205.4 um by 174.4 um (35822 um2), most of it the 30 pF of VB decoupling and the 7 pF lag capacitor, and its extraction adds 652.8 fF (vb_generator.wiring_fF), 234.7 fF of it between the lag capacitor's bottom plate and the vdd shield under it (signoff run of e3663ab). Its mirrors (the nb and pb mirrors, and M2 against the compensation diode Mw) are interdigitated with dummies at their ends, and M1 sits in an n-well of its own on VB. The lag capacitor's bottom plate (w) must follow vdd, so it lies over a vdd shield, Metal4 under its lower 40 um and Metal2 under the rest, with a vdd strip on Metal5 between it and the decoupling plates, and M2's gate (loop_in) runs on the top track beside loop_out, away from vref. The shield's share on Metal4 sets w's capacitance to vdd, which rejects ripple and costs phase margin, and doc/failures.rst gives the three layouts that were tried.
+The drawn core measures 198.0 um by 104.4 um (20671 um2, th_core.area_um2), and the extraction adds 928.9 fF of wiring capacitance (th_core.wiring_fF), both from the run above. The drawn VB generator measures 205.4 um by 174.4 um (35822 um2), most of it the 30 pF of VB decoupling and the 7 pF lag capacitor, and its extraction adds 652.8 fF (vb_generator.wiring_fF), 234.7 fF of it between the lag capacitor's bottom plate and the vdd shield under it. Its mirrors (the nb and pb mirrors, and M2 against the compensation diode Mw) are interdigitated with dummies at their ends, and M1 sits in an n-well of its own on VB. The lag capacitor's bottom plate (w) must follow vdd, so it lies over a vdd shield, Metal4 under its lower 40 um and Metal2 under the rest, with a vdd strip on Metal5 between it and the decoupling plates, and M2's gate (loop_in) runs on the top track beside loop_out, away from vref. The shield's share on Metal4 sets w's capacitance to vdd, which rejects ripple and costs phase margin, and doc/failures.rst gives the three layouts that were tried.
 
-The generator's own rows read as follows in the signoff run of e3663ab, which ended SIGNOFF PASS. The schematic column is the same loop bench on the generator's schematic at tt (`signoff sim signoff/vb_generator.toml loop --schematic` at commit 2f115ce, whose schematic is the same).
+The generator's own rows read as follows in the run above, where signoff/vb_generator.toml ended SIGNOFF PASS. The schematic column is the stability bench of signoff/cutwell.toml at tt and 40 uA in the same run, which makes the same measurement on the generator's schematic.
 
 | row (signoff/vb_generator.toml) | limit | tt | ss_cold | ff_hot | schematic, tt |
 |---|---|---|---|---|---|
-| loop_margin: phase_margin_deg at 40 uA | at least 55 deg | 62.7 | 65.4 | 60.0 | 70.0 |
+| loop_margin: phase_margin_deg at 40 uA | at least 55 deg | 62.9 | 65.5 | 60.2 | 70.2 |
 | psr37: psr37_db at 40 uA | at most -35.9 dB | -37.0 | -36.1 | -37.2 | -37.4 |
 
 ![Layout of th_core](doc/plots/th_core_layout.png)
@@ -85,11 +86,11 @@ The generator's own rows read as follows in the signoff run of e3663ab, which en
 
 ### Comparison with the conventional switch
 
-The conventional switch's own ripple spur is -79.0 dBFS at tt, -71.7 dBFS at ss_cold and -84.5 dBFS at ff_hot, and its VGS in track is 1.15 V at tt against Cutwell's 0.72 V (switch bench of the run above). Its phase drivers, hold-off NOR and pull-down cascode run on vddclk, as Cutwell's do, so the two circuits differ only in where the boost capacitor recharges from. Before that change the conventional switch's logic ran on vdd, and the margin read 35.5 dB, 41.9 dB and 29.8 dB at tt, ss_cold and ff_hot (clean-clone run of 0a7e62d, schematic core). With the logic on vddclk it read 37.1 dB, 43.3 dB and 31.3 dB on the schematic core, and 35.1 dB, 41.5 dB and 29.0 dB on the extracted core in the clean-clone run of 999b522 (35.1 dB, 41.5 dB and 28.9 dB in the run above).
+The conventional switch's own ripple spur is -79.0 dBFS at tt, -71.7 dBFS at ss_cold and -84.5 dBFS at ff_hot, and its VGS in track is 1.15 V at tt against Cutwell's 0.72 V (switch bench of the run above). Its phase drivers, hold-off NOR and pull-down cascode run on vddclk, as Cutwell's do, so the two circuits differ only in where the boost capacitor recharges from. Before that change the conventional switch's logic ran on vdd, and the margin read 35.5 dB, 41.9 dB and 29.8 dB at tt, ss_cold and ff_hot (clean-clone run of 0a7e62d, schematic core). With the logic on vddclk it read 37.1 dB, 43.3 dB and 31.3 dB on the schematic core, and 35.1 dB, 41.5 dB and 29.0 dB on the extracted core in the clean-clone run of 999b522 (35.3 dB, 41.7 dB and 29.0 dB in the run above, with the VB generator's extraction).
 
 ### SFDR against the simulator's floor
 
-The sfdr bench prints floor_dbc, the largest bin of the record that is no harmonic of the input up to the 9th. It read -103.7 dBc, -96.4 dBc and -114.2 dBc at tt, ss_cold and ff_hot in the run above, so the worst spur stands 6.6 dB, 6.5 dB and 29.2 dB above it. At tt and ss_cold the worst spur stands close to the floor, so those figures are known only to a few dB, and they clear the 66 dBc row by more than 20 dB. In the clean-clone run of 999b522 the floor at tt read -110.1 dBc and the SFDR 94.3 dBc. Since then the clock supply's ramp at the start of the deck grew from 2 ns to 30 ns and the hold-off NOR changed, and which of the two raised the floor was not isolated.
+The sfdr bench prints floor_dbc, the largest bin of the record that is no harmonic of the input up to the 9th. It read -107.5 dBc, -95.7 dBc and -117.3 dBc at tt, ss_cold and ff_hot in the run above, so the worst spur stands 11.4 dB, 9.1 dB and 32.2 dB above it. At tt and ss_cold the worst spur stands close to the floor, so those figures are known only to a few dB, and they clear the 66 dBc row by more than 20 dB. In the clean-clone run of 999b522 the floor at tt read -110.1 dBc and the SFDR 94.3 dBc. Since then the clock supply's ramp at the start of the deck grew from 2 ns to 30 ns and the hold-off NOR changed, and which of the two raised the floor was not isolated.
 
 ### Pedestal on the schematic and on the drawn core
 
@@ -108,11 +109,13 @@ The offsets therefore set nearly all of the schematic's sigma. The whole-circuit
 
 The vgs bench also times the switch's turn-on in every measured track: from use's rise until VGS comes within 5 mV of its value 0.5 ns before use falls and stays there (turn_on_ns). A track whose VGS never gets there, or ends below 0.6 V, reads 1000 ns, so that a switch that never turns on fails. turn_on_band_ns is the same time without the 0.6 V floor.
 
-At ss_cold the switch used to take 11.46 ns, because the hold-off NOR read the local boosted node through a clip that stops a threshold below vddclk and released the bottom plate late. Its NMOS on that input is now 2 um, which also took the VGS spread at ss_cold from 38.8 mV to 18.4 mV. The row (switch_turn_on, at most 5 ns) is still missed at every corner: 7.56 ns at tt, 7.52 ns at ss_cold, and 1000 ns at ff_hot, where VGS ends at 0.59 V to 0.62 V, below the 0.6 V floor, and reaches its band after 8.06 ns. What is left is the use switch XMU charging the gate node with a time constant near 1 ns, and XMU's width at its 0.5 um length is held by the 1 nA idle-current row at ff_hot. doc/attempts/ holds the three attempts, and the row stands as out of reach.
+At ss_cold the switch used to take 11.46 ns, because the hold-off NOR read the local boosted node through a clip that stops a threshold below vddclk and released the bottom plate late. Its NMOS on that input is now 2 um, which also took the VGS spread at ss_cold from 38.8 mV to 18.4 mV. The row (switch_turn_on, at most 5 ns) is still missed at every corner: 7.52 ns at tt, 7.49 ns at ss_cold, and 1000 ns at ff_hot, where VGS ends near 0.6 V, on some tracks below the 0.6 V floor, and reaches its band after 8.01 ns. What is left is the use switch XMU charging the gate node with a time constant near 1 ns, and XMU's width at its 0.5 um length is held by the 1 nA idle-current row at ff_hot. doc/attempts/ holds the three attempts, and the row stands as out of reach.
+
+The VGS spread at ff_hot read 25.3 mV against the design's 25 mV aim, 23.0 mV of it from the input level. The boosted node shares charge with about 90 fF of capacitance that does not follow the input, against C_X, which the MIM's bcs corner makes 0.9 times its typical value at ff_hot. Each C_X is now 38.1 um by 36.5 um (2.09 pF) in place of 36.5 um square, and the spread reads 20.5 mV, 17.7 mV and 24.4 mV at tt, ss_cold and ff_hot in the run above (doc/attempts/vgs_spread_1.rst). `make vgs-nodes CORNER=ff_hot` prints what C_X gives up in each track.
 
 ### Start-up under mismatch
 
-A mismatch sample of the sfdr deck at ss_cold stopped with 'timestep too small' at 0.84 ns of its supply ramp. The cause was the deck: vddclk rose from 0 V to its full value in 2 ns, and one solver step carried it 0.2 V through the logic's threshold. Every deck that holds vdd at its DC value now ramps vddclk over 30 ns. `make start-mismatch` reruns that case (the sfdr deck at ss_cold with its first two fixed-seed samples and the nominal): before the change sample 2 stopped at 0.839 ns, and after it all three runs passed (86.25 dBc nominal, 89.34 dBc and 89.58 dBc for the samples, 33.3 core-minutes, at commit ad94ac2).
+A mismatch sample of the sfdr deck at ss_cold stopped with 'timestep too small' at 0.84 ns of its supply ramp. The cause was the deck: vddclk rose from 0 V to its full value in 2 ns, and one solver step carried it 0.2 V through the logic's threshold. Every deck that holds vdd at its DC value now ramps vddclk over 30 ns. `make start-mismatch` reruns that case (the sfdr deck at ss_cold with its first two fixed-seed samples and the nominal): before the change sample 2 stopped at 0.839 ns, and after it all three runs passed (86.25 dBc nominal, 89.34 dBc and 89.58 dBc for the samples, 33.3 core-minutes, at commit ad94ac2). Its run at commit 4d20717, the first with the VB generator's extraction, passed again (86.78 dBc nominal, 86.50 dBc and 87.15 dBc for the two samples, 37.0 core-minutes).
 
 The startup bench starts the whole circuit from zero supplies, with the bias ramped with vdd, vb_en and run raised together at 250 ns from sources, and a zero differential input, over 2.2 us. It prints startup_us as the function bench defines it, VB at the last refresh end (vb_v) and the refresh count of the less active network (refreshes), so that a sample that never starts fails plainly. CI runs two fixed-seed samples at ss_cold, the corner that starts slowest, because the bench's budget of CI time holds no more, and the function bench holds the nominal start-up at every corner. The band of startup_spread runs from half the fastest nominal start-up (a VB that never moved reads too fast) to the nominal at ss_cold plus five refreshes (1.75 us).
 
@@ -120,9 +123,9 @@ The startup bench starts the whole circuit from zero supplies, with the bias ram
 
 The real-number model (model/cutwell_th.sv, described in doc/model.rst) runs in Icarus. Its input-side plates follow the input through (R_s + Ron) C_H with Ron = 1/(beta (VGS - V_th(vin))), its gate drive is VGS = a_0 + a_in vin + v_r(k), and its held sample takes a pedestal p_0 + p_1 vin and, when noise is on, seeded Gaussian kT/C terms. v_r(k) is the ripple that the serving network's boost capacitor holds, read from a block run's gate drive, rippled copy less quiet copy. Every parameter is measured by short block runs (model/*.sp) at the corner in hand on the netlists that the transistor benches simulate, with the core extracted, and nothing is typed in or shared between benches.
 
-The ripple bench is a command bench (scripts/ripple_bench.py). It runs the transistor deck benches/ripple.sp with the same figures as before, then the model's block runs and the model with noise off on the same stimulus and bin plan, and prints model_spur_dbfs and model_error_db, the magnitude of the difference between the model's spur and the transistors'. The model read -114.6 dBFS, -113.8 dBFS and -114.1 dBFS at tt, ss_cold and ff_hot in the run above.
+The ripple bench is a command bench (scripts/ripple_bench.py). It runs the transistor deck benches/ripple.sp with the same figures as before, then the model's block runs and the model with noise off on the same stimulus and bin plan, and prints model_spur_dbfs and model_error_db, the magnitude of the difference between the model's spur and the transistors'. The model read -114.8 dBFS, -114.1 dBFS and -114.3 dBFS at tt, ss_cold and ff_hot in the run above.
 
-The model bench prints sndr_db over 2048 samples at tt with kT/C noise on. The noise is estimated from .noise across the hold capacitors in track and of the held output in hold, because ngspice has no periodic noise analysis and its devices are silent in transient, so the figure is an estimate and is labelled so wherever it appears. It read 67.1 dB (estimate) in the run above.
+The model bench prints sndr_db over 2048 samples at tt with kT/C noise on. The noise is estimated from .noise across the hold capacitors in track and of the held output in hold, because ngspice has no periodic noise analysis and its devices are silent in transient, so the figure is an estimate and is labelled so wherever it appears. It read 67.2 dB (estimate) in the run above.
 
 `make model-speed` times the model against the sfdr deck on the same 64-sample record at tt, as a benchmark and not a timed test. Its one run, at commit 516c4f3, read 435 s of CPU for the sfdr bench (signoff and the figure script included) against 0.22 s for the model, 1968 times faster.
 
@@ -143,17 +146,17 @@ The specification asks for a script of the project's own for LU.b and for the sp
 The wide-line spacing rules are implemented in the kit's deck as the specification states them (width by opening, run by projection), so no script of the project's own repeats them. These lines of the DRC log of th_core (build/signoff/th_core/drc/back.log, from the run above) show that they ran:
 
 ```
-2026-12-24 08:08:52 +0000: Memory Usage (405784K) : Executing rule M1.e
-2026-12-24 08:08:52 +0000: Memory Usage (405912K) : Executing rule M1.f
-2026-12-24 08:08:52 +0000: Memory Usage (406040K) : Executing rule M2.e
-2026-12-24 08:08:52 +0000: Memory Usage (406040K) : Executing rule M2.f
-2026-12-24 08:08:52 +0000: Memory Usage (406040K) : Executing rule M3.e
-2026-12-24 08:08:52 +0000: Memory Usage (406040K) : Executing rule M3.f
-2026-12-24 08:08:52 +0000: Memory Usage (406040K) : Executing rule M4.e
-2026-12-24 08:08:52 +0000: Memory Usage (406040K) : Executing rule M4.f
-2026-12-24 08:08:52 +0000: Memory Usage (406040K) : Executing rule M5.e
-2026-12-24 08:08:52 +0000: Memory Usage (406040K) : Executing rule M5.f
-2026-12-24 08:08:52 +0000: Memory Usage (406040K) : Executing rule TM2.bR
+2026-12-24 22:56:18 +0000: Memory Usage (403196K) : Executing rule M1.e
+2026-12-24 22:56:18 +0000: Memory Usage (403324K) : Executing rule M1.f
+2026-12-24 22:56:18 +0000: Memory Usage (403452K) : Executing rule M2.e
+2026-12-24 22:56:18 +0000: Memory Usage (403452K) : Executing rule M2.f
+2026-12-24 22:56:18 +0000: Memory Usage (403452K) : Executing rule M3.e
+2026-12-24 22:56:18 +0000: Memory Usage (403452K) : Executing rule M3.f
+2026-12-24 22:56:18 +0000: Memory Usage (403452K) : Executing rule M4.e
+2026-12-24 22:56:19 +0000: Memory Usage (403452K) : Executing rule M4.f
+2026-12-24 22:56:19 +0000: Memory Usage (403452K) : Executing rule M5.e
+2026-12-24 22:56:19 +0000: Memory Usage (403452K) : Executing rule M5.f
+2026-12-24 22:56:19 +0000: Memory Usage (403452K) : Executing rule TM2.bR
 ```
 
 The kit's antenna rules are not part of signoff's DRC, so `make antenna` (scripts/antenna_check.py) runs the kit's antenna deck (rule_decks/antenna.drc, on one thread) on th_core and vb_generator in CI and fails on any violation or on a report that is missing, garbled or unfinished (tests/test_antenna.py). Its first run on th_core found 72 Ant.b errors on 18 small gates of use_a, use_b, refb_a, refb_b and pd, with ratios from 223 to 294 against 200, because the long Metal4 phase straps met those gates at Metal4. Each strap now reaches its gates through a Metal5 jumper, and the run in CI found 0 violations on both blocks.
@@ -162,29 +165,31 @@ The deck's density rules apply to a filled chip and were not judged. One run of 
 
 ## CPU time
 
-CI's limit is 120 minutes, and a later machine may have only 2 cores, so the whole of `.ci/run` must stay under 200 core-minutes. `.ci/run` prints its wall and CPU time at the end, and `python3 scripts/bench_times.py build/signoff/*/spec` tables each bench's run time, summed over its runs (each run is one ngspice thread, or one OpenROAD thread, so its time is its CPU time). The clean-clone run of 1dad03b, with nothing else running, took 33 min 2 s of wall time and 204.6 core-minutes on 8 cores, as `.ci/run` printed it, 4.6 core-minutes over the budget.
+CI's limit is 120 minutes, and a later machine may have only 2 cores, so the whole of `.ci/run` must stay under 200 core-minutes. `.ci/run` prints its wall and CPU time at the end, and `python3 scripts/bench_times.py build/signoff/*/spec` tables each bench's run time, summed over its runs (each run is one ngspice thread, or one OpenROAD thread, so its time is its CPU time). The clean-clone run of 5c96b39, with nothing else running, took 39 min 26 s of wall time and 257.7 core-minutes on 8 cores, as `.ci/run` printed it, 57.7 core-minutes over the budget.
 
-| configuration | bench | runs | run time, minutes |
-|---|---|---|---|
-| cutwell | function | 3 | 31.9 |
-| cutwell | sfdr | 3 | 28.6 |
-| cutwell | ripple (transistor deck, block runs and model) | 3 | 71.4 |
-| cutwell | model | 1 | 1.0 |
-| cutwell | vgs | 3 | 21.3 |
-| cutwell | pedestal (schematic core) | 90 | 9.8 |
-| cutwell | pedestal_core (extracted core, tt) | 30 | 4.6 |
-| cutwell | stress | 3 | 16.9 |
-| cutwell | startup (two samples at ss_cold) | 2 | 11.4 |
-| cutwell | clocks | 3 | 2.6 |
-| cutwell | stability | 9 | 0.1 |
-| cutwell | switch | 3 | 0.4 |
-| cutwell | logic | 1 | 0.0 |
-| cutwell | flow | 1 | 1.4 |
-| th_core | core | 3 | 1.4 |
-| vb_generator | loop | 3 | 0.0 |
-| | all benches | | 202.9 |
+| configuration | bench | runs | run time, minutes | clean-clone run of 1dad03b |
+|---|---|---|---|---|
+| cutwell | function | 3 | 42.0 | 31.9 |
+| cutwell | sfdr | 3 | 39.2 | 28.6 |
+| cutwell | ripple (transistor deck, block runs and model) | 3 | 86.6 | 71.4 |
+| cutwell | model | 1 | 1.5 | 1.0 |
+| cutwell | vgs | 3 | 26.9 | 21.3 |
+| cutwell | pedestal (schematic core) | 90 | 13.6 | 9.8 |
+| cutwell | pedestal_core (extracted core, tt) | 30 | 8.0 | 4.6 |
+| cutwell | stress | 3 | 17.1 | 16.9 |
+| cutwell | startup (two samples at ss_cold) | 2 | 13.2 | 11.4 |
+| cutwell | clocks | 3 | 4.1 | 2.6 |
+| cutwell | stability | 9 | 0.1 | 0.1 |
+| cutwell | switch | 3 | 0.6 | 0.4 |
+| cutwell | logic | 1 | 0.0 | 0.0 |
+| cutwell | flow | 1 | 1.7 | 1.4 |
+| th_core | core | 3 | 1.2 | 1.4 |
+| vb_generator | loop | 3 | 0.1 | 0.0 |
+| | all benches | | 255.9 | 202.9 |
 
-The run times are read from each run folder's first and last files, so they include any wait for a free core. The same benches ran about 1.7 times slower on this machine than in the earlier clean-clone runs: the stress deck of commit f8eb79e, unchanged, took 352 s of CPU at tt alone, where the clean-clone run of 999b522 took about 210 s a corner on average, and the benches that changed little since (function, sfdr, ripple, stress) took 1.35 to 1.6 times their time in that run (124.7 core-minutes in all). The new items cost 4.6 (pedestal_core), 11.4 (startup), 3.4 (the vgs deck's 400 ns longer start) and under 1 core-minute (the antenna rules, the VB generator's checks and loop bench). What gave way: the start-up samples run at ss_cold alone and two of them, the extracted core's pedestal row runs at tt alone, the VB generator's extraction stays out of the cutwell benches, where it cost about a tenth more in each whole-circuit bench (the stress deck at tt took 401 s against 361 s with the schematic generator), and the long records stay make targets. An earlier clean-clone run of 3eaf435, with three start-up samples and the generator extracted, took 243.2 core-minutes, and one of 92a3119, with two samples and the schematic generator, 220.7.
+The run times are read from each run folder's first and last files, so they include any wait for a free core. Since the run of 1dad03b, every bench that places the VB generator simulates its extraction, which holds 65 transistors where the schematic holds 23, and the stress deck ends at 2.07 us in place of 2.6 us. Nothing else changed the decks' work much: the sfdr, function and vgs decks took the same number of timepoints as in that run to within 0.1 % (the sfdr deck 48877 at tt against 48856), and the ripple deck up to 0.6 % fewer. The machine itself was slower, though. The clocks bench, whose deck and blocks did not change, took 4.1 core-minutes against 2.6, and a `signoff sim` of the ripple bench at tt at commit 8cc57b3, with the same generator, took 1343 s for its transistor deck two hours before the run's 1406 s. The generator's extraction costs about a tenth more in each bench that places it (the ripple deck at tt took 1343 s against 1250 s in the run of 1dad03b).
+
+The locked rows' benches alone (function, sfdr, ripple, vgs, pedestal and model) took 209.8 core-minutes in this run, so on this machine the budget cannot be met by the project's own rows giving way. Two changes of the simulator's settings were tried on the sfdr deck of the run of 1dad03b at tt and not taken. Trapezoidal integration took 29 % fewer timepoints (34783 against 48856), but raised the largest bin that is no harmonic from -103.7 dBc to -99.3 dBc and the A/B image bin from -121.1 dBc to -104.3 dBc, so it would buy time with the accuracy that the spectral rows rely on. KLU took the same time as the default, which it already is in ngspice 45. What gave way in earlier runs stands: the start-up samples run at ss_cold alone and two of them, the extracted core's pedestal row runs at tt alone, and the long records stay make targets.
 
 ## Set-up
 
@@ -204,6 +209,7 @@ These targets run longer records outside CI, and their results are recorded:
 - `make start-mismatch` reruns the sfdr deck at ss_cold with the fixed-seed mismatch sample whose start once failed (results above).
 - `make crossings` runs the shortest benches of every block at four crossing corners (doc/crossings.rst, with its results).
 - `make model-speed` times the model against the transistors (results above).
+- `make vgs-nodes CORNER=ff_hot` reruns the vgs deck with the P half's plates saved and prints the charge that C_X gives up in each track (results above).
 - `make supply-ripple` measures the ripple that vdd and vddclk may carry at tt, in six runs of about 133 CPU minutes. At commit b436c8a, vdd held the -72 dBFS limit up to 400 mVpp (the largest amplitude measured) and vddclk only up to 10 mVpp (doc/datasheet.md).
 - `make plots` redraws doc/plots from the tt runs of `signoff sim`, or from RUN, the spec folder of a whole run, and `make datasheet` writes the datasheet's tables from doc/datasheet_figures.csv, which `python3 scripts/datasheet_tables.py collect` fills from a run's folders.
 
@@ -245,7 +251,7 @@ The plots in doc/plots/ are drawn by `python3 scripts/plots.py --run SPEC --mode
 | loop (signoff/vb_generator.toml) | the extracted VB generator alone, the stability bench's loop measurement and its vdd drive at 40 uA | phase_margin_deg, psr37_db, psr111_db, psr185_db |
 | clocks | the clock generator with its loads | nonoverlap_ns, p1e_lead_min_ns, p1e_lead_max_ns, ref_margin_ns, iddclk_ua and the other margins |
 | switch | one bootstrap_switch and one conventional_switch from bench phases and a 0.78 V VB | ron_ohm, ron_conv_ohm, ron_ratio, stress_v, stress_bulk_v, idle_na |
-| stress | the blocks of cutwell placed one by one, the switches and the clock generator from their schematics and the drawn VB generator from its extraction, supplies ramped from zero, run high | stress_v and stress_bulk_v of the P half over start-up and run, idle_na, idle_peak_na |
+| stress | the blocks of cutwell placed one by one, the switches and the clock generator from their schematics and the drawn VB generator from its extraction, supplies ramped from zero, run high, a full-scale 3.75 MHz sine over 2.07 us, the idle current averaged over its last two periods | stress_v and stress_bulk_v of the P half over start-up and run, idle_na, idle_peak_na |
 | startup | the whole circuit from zero supplies, the bias ramped with vdd, vb_en and run raised together at 250 ns from sources, a zero differential input, 2.2 us | startup_us, vb_v, refreshes |
 | logic (command, once) | the sequencer's self-checking testbench and reset test in Icarus | failures |
 | flow (command, once) | cutwell_seq through the stock OpenROAD flow and the kit's DRC deck | setup_slack_ns, hold_slack_ns, violations |
@@ -268,8 +274,8 @@ The planted faults are applied by signoff to a copy, and each is caught by a row
 ## Unmet and skipped
 
 signoff/pending lists every unmet row with its best figure and every part not built yet. In short:
-- switch_turn_on misses at every corner (7.56 ns at tt, 7.52 ns at ss_cold, and 1000 ns at ff_hot, where VGS ends below the row's 0.6 V floor and reaches its band after 8.06 ns). Three attempts are recorded in doc/attempts/, and the row stands as out of reach, because the use switch's width is held by the idle-current row at ff_hot.
+- switch_turn_on misses at every corner (7.52 ns at tt, 7.49 ns at ss_cold, and 1000 ns at ff_hot, where VGS ends below the row's 0.6 V floor on some tracks and reaches its band after 8.01 ns). Three attempts are recorded in doc/attempts/, and the row stands as out of reach, because the use switch's width is held by the idle-current row at ff_hot.
 - switch_stress_ff_hot misses at ff_hot (1.359 V against 1.32 V), and also missed at the crossing corners ss_cold_high (1.380 V) and ff_wcs (1.360 V) in doc/crossings.rst. switch_stress holds tt and ss_cold.
-- circuit_stress_ff_hot misses at ff_hot (1.404 V). circuit_stress holds tt and ss_cold. What is left at ff_hot comes from dips below vss of nodes inside the drawn core, against a vddclk that is itself 1.32 V there. Both ff_hot rows stand as out of reach with their three attempts in doc/attempts/.
+- circuit_stress_ff_hot misses at ff_hot (1.403 V). circuit_stress holds tt and ss_cold. What is left at ff_hot comes from dips below vss of nodes inside the drawn core, against a vddclk that is itself 1.32 V there. Both ff_hot rows stand as out of reach with their three attempts in doc/attempts/.
 - vddclk tolerates only 10 mVpp of square ripple near 37 MHz at tt, against at least 400 mVpp on vdd, so it must stay a quiet supply (doc/datasheet.md).
 - The deck's density rules were not judged on the drawn blocks, because they apply to a filled chip, and the flow's own LVS was not run on cutwell_seq.
