@@ -69,7 +69,7 @@ Rows of the project's own:
 | switch_idle_current: idle_na | at most 1 nA | 0.0106 | 0.00001 | 0.771 | schematic |
 | conventional_ron_match: ron_ratio | 0.9 to 1.1, tt | 1.084 | | | schematic |
 
-Every figure in these tables comes from one run of `.ci/run` on a clean clone of commit 5c96b39, which ran `signoff run` on signoff/cutwell.toml (tt: 1.2 V, 27 C; ss_cold: ss, 1.08 V, -40 C, wcs passives; ff_hot: ff, 1.32 V, 85 C, bcs passives), signoff/th_core.toml and signoff/vb_generator.toml. The first ended SIGNOFF OPEN with every failed item on the pending list, and the other two SIGNOFF PASS. signoff's values.csv labels the cutwell rows "schematic" whenever any cell of a bench is a schematic, so the view column above names the extracted cells. The pedestal rows are the sigma of 30 fixed-seed mismatch samples. The stress rows at tt and ss_cold gate CI. The three rows that are missed (switch_turn_on and the two stress rows at ff_hot) stand as out of reach, each with three recorded attempts (doc/attempts/). The sequencer's rows run once, on the RTL and on the routed block.
+Every figure in these tables comes from one run of `.ci/run` on a clean clone of commit 5c96b39 (a second clean-clone run, of e653c10, which changed only documents, gave every figure again), which ran `signoff run` on signoff/cutwell.toml (tt: 1.2 V, 27 C; ss_cold: ss, 1.08 V, -40 C, wcs passives; ff_hot: ff, 1.32 V, 85 C, bcs passives), signoff/th_core.toml and signoff/vb_generator.toml. The first ended SIGNOFF OPEN with every failed item on the pending list, and the other two SIGNOFF PASS. signoff's values.csv labels the cutwell rows "schematic" whenever any cell of a bench is a schematic, so the view column above names the extracted cells. The pedestal rows are the sigma of 30 fixed-seed mismatch samples. The stress rows at tt and ss_cold gate CI. The three rows that are missed (switch_turn_on and the two stress rows at ff_hot) stand as out of reach, each with three recorded attempts (doc/attempts/). The sequencer's rows run once, on the RTL and on the routed block.
 
 The drawn core measures 198.0 um by 104.4 um (20671 um2, th_core.area_um2), and the extraction adds 928.9 fF of wiring capacitance (th_core.wiring_fF), both from the run above. The drawn VB generator measures 205.4 um by 174.4 um (35822 um2), most of it the 30 pF of VB decoupling and the 7 pF lag capacitor, and its extraction adds 652.8 fF (vb_generator.wiring_fF), 234.7 fF of it between the lag capacitor's bottom plate and the vdd shield under it. Its mirrors (the nb and pb mirrors, and M2 against the compensation diode Mw) are interdigitated with dummies at their ends, and M1 sits in an n-well of its own on VB. The lag capacitor's bottom plate (w) must follow vdd, so it lies over a vdd shield, Metal4 under its lower 40 um and Metal2 under the rest, with a vdd strip on Metal5 between it and the decoupling plates, and M2's gate (loop_in) runs on the top track beside loop_out, away from vref. The shield's share on Metal4 sets w's capacitance to vdd, which rejects ripple and costs phase margin, and doc/failures.rst gives the three layouts that were tried.
 
@@ -165,31 +165,33 @@ The deck's density rules apply to a filled chip and were not judged. One run of 
 
 ## CPU time
 
-CI's limit is 120 minutes, and a later machine may have only 2 cores, so the whole of `.ci/run` must stay under 200 core-minutes. `.ci/run` prints its wall and CPU time at the end, and `python3 scripts/bench_times.py build/signoff/*/spec` tables each bench's run time, summed over its runs (each run is one ngspice thread, or one OpenROAD thread, so its time is its CPU time). The clean-clone run of 5c96b39, with nothing else running, took 39 min 26 s of wall time and 257.7 core-minutes on 8 cores, as `.ci/run` printed it, 57.7 core-minutes over the budget.
+CI's limit is 120 minutes, and a later machine may have only 2 cores, so the whole of `.ci/run` must stay under 200 core-minutes. `.ci/run` prints its wall and CPU time at the end, and `python3 scripts/bench_times.py build/signoff/*/spec` tables each bench's run time, summed over its runs (each run is one ngspice thread, or one OpenROAD thread, so its time is its CPU time). The clean-clone run of e653c10, with nothing else running, took 33 min 25 s of wall time and 208.9 core-minutes on 8 cores, as `.ci/run` printed it, 8.9 core-minutes over the budget. The clean-clone run of 5c96b39 an hour before, whose benches and figures are the same (only documents changed in between, and every figure came out equal), took 39 min 26 s and 257.7 core-minutes.
 
-| configuration | bench | runs | run time, minutes | clean-clone run of 1dad03b |
-|---|---|---|---|---|
-| cutwell | function | 3 | 42.0 | 31.9 |
-| cutwell | sfdr | 3 | 39.2 | 28.6 |
-| cutwell | ripple (transistor deck, block runs and model) | 3 | 86.6 | 71.4 |
-| cutwell | model | 1 | 1.5 | 1.0 |
-| cutwell | vgs | 3 | 26.9 | 21.3 |
-| cutwell | pedestal (schematic core) | 90 | 13.6 | 9.8 |
-| cutwell | pedestal_core (extracted core, tt) | 30 | 8.0 | 4.6 |
-| cutwell | stress | 3 | 17.1 | 16.9 |
-| cutwell | startup (two samples at ss_cold) | 2 | 13.2 | 11.4 |
-| cutwell | clocks | 3 | 4.1 | 2.6 |
-| cutwell | stability | 9 | 0.1 | 0.1 |
-| cutwell | switch | 3 | 0.6 | 0.4 |
-| cutwell | logic | 1 | 0.0 | 0.0 |
-| cutwell | flow | 1 | 1.7 | 1.4 |
-| th_core | core | 3 | 1.2 | 1.4 |
-| vb_generator | loop | 3 | 0.1 | 0.0 |
-| | all benches | | 255.9 | 202.9 |
+| configuration | bench | runs | minutes, run of e653c10 | run of 5c96b39 | run of 1dad03b |
+|---|---|---|---|---|---|
+| cutwell | function | 3 | 32.8 | 42.0 | 31.9 |
+| cutwell | sfdr | 3 | 31.1 | 39.2 | 28.6 |
+| cutwell | ripple (transistor deck, block runs and model) | 3 | 71.6 | 86.6 | 71.4 |
+| cutwell | model | 1 | 1.1 | 1.5 | 1.0 |
+| cutwell | vgs | 3 | 21.4 | 26.9 | 21.3 |
+| cutwell | pedestal (schematic core) | 90 | 11.6 | 13.6 | 9.8 |
+| cutwell | pedestal_core (extracted core, tt) | 30 | 5.1 | 8.0 | 4.6 |
+| cutwell | stress | 3 | 15.2 | 17.1 | 16.9 |
+| cutwell | startup (two samples at ss_cold) | 2 | 12.1 | 13.2 | 11.4 |
+| cutwell | clocks | 3 | 2.4 | 4.1 | 2.6 |
+| cutwell | stability | 9 | 0.1 | 0.1 | 0.1 |
+| cutwell | switch | 3 | 0.4 | 0.6 | 0.4 |
+| cutwell | logic | 1 | 0.0 | 0.0 | 0.0 |
+| cutwell | flow | 1 | 1.3 | 1.7 | 1.4 |
+| th_core | core | 3 | 1.1 | 1.2 | 1.4 |
+| vb_generator | loop | 3 | 0.1 | 0.1 | 0.0 |
+| | all benches | | 207.3 | 255.9 | 202.9 |
 
-The run times are read from each run folder's first and last files, so they include any wait for a free core. Since the run of 1dad03b, every bench that places the VB generator simulates its extraction, which holds 65 transistors where the schematic holds 23, and the stress deck ends at 2.07 us in place of 2.6 us. Nothing else changed the decks' work much: the sfdr, function and vgs decks took the same number of timepoints as in that run to within 0.1 % (the sfdr deck 48877 at tt against 48856), and the ripple deck up to 0.6 % fewer. The machine itself was slower, though. The clocks bench, whose deck and blocks did not change, took 4.1 core-minutes against 2.6, and a `signoff sim` of the ripple bench at tt at commit 8cc57b3, with the same generator, took 1343 s for its transistor deck two hours before the run's 1406 s. The generator's extraction costs about a tenth more in each bench that places it (the ripple deck at tt took 1343 s against 1250 s in the run of 1dad03b).
+The run times are read from each run folder's first and last files, so they include any wait for a free core. Since the run of 1dad03b, every bench that places the VB generator simulates its extraction, which holds 65 transistors where the schematic holds 23, and the stress deck ends at 2.07 us in place of 2.6 us. Nothing else changed the decks' work much: the sfdr, function and vgs decks took the same number of timepoints as in that run to within 0.1 % (the sfdr deck 48877 at tt against 48856), and the ripple deck up to 0.6 % fewer. The generator's extraction costs about a tenth more in each bench that places it and a third more in the pedestal benches, and the shorter stress deck saved about a tenth of that bench.
 
-The locked rows' benches alone (function, sfdr, ripple, vgs, pedestal and model) took 209.8 core-minutes in this run, so on this machine the budget cannot be met by the project's own rows giving way. Two changes of the simulator's settings were tried on the sfdr deck of the run of 1dad03b at tt and not taken. Trapezoidal integration took 29 % fewer timepoints (34783 against 48856), but raised the largest bin that is no harmonic from -103.7 dBc to -99.3 dBc and the A/B image bin from -121.1 dBc to -104.3 dBc, so it would buy time with the accuracy that the spectral rows rely on. KLU took the same time as the default, which it already is in ngspice 45. What gave way in earlier runs stands: the start-up samples run at ss_cold alone and two of them, the extracted core's pedestal row runs at tt alone, and the long records stay make targets.
+The machine's speed moves by more than the change between commits. The clocks bench, whose deck and blocks have not changed since 1dad03b, took 2.4, 4.1 and 2.6 core-minutes in the three runs, and the same deck at tt took 50.7 s of CPU when run alone and 54 s to 61 s as one of eight copies run at once, so running eight at a time explains little of that spread.
+
+The locked rows' benches alone (function, sfdr, ripple, vgs, pedestal and model) took 169.6 core-minutes in the run of e653c10, and the project's own rows and the checks the rest. Two changes of the simulator's settings were tried on the sfdr deck of the run of 1dad03b at tt and not taken. Trapezoidal integration took 29 % fewer timepoints (34783 against 48856), but raised the largest bin that is no harmonic from -103.7 dBc to -99.3 dBc and the A/B image bin from -121.1 dBc to -104.3 dBc, so it would buy time with the accuracy that the spectral rows rely on. KLU took the same time as the default, which it already is in ngspice 45. What gave way in earlier runs stands: the start-up samples run at ss_cold alone and two of them, the extracted core's pedestal row runs at tt alone, and the long records stay make targets.
 
 ## Set-up
 
