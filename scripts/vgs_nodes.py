@@ -6,29 +6,16 @@ from pathlib import Path
 
 import numpy as np
 
+from cutwell import MeasureError
+from cutwell.model import pulses
+from cutwell.waveform import read_table
+
 # read the stored voltage this long before use rises
 BEFORE_USE = 1e-9
 
-
-def read_nodes(path):
-    with open(path) as handle:
-        names = handle.readline().split()
-    data = np.loadtxt(path, skiprows=1)
-    return {name: data[:, index] for index, name in enumerate(names)}
-
-
-def column(table, suffix):
-    for name, values in table.items():
-        if name.rstrip(")").endswith(suffix.rstrip(")")):
-            return values
-    raise KeyError(f"no column ends in {suffix}")
-
-
-def pulses(time, phase):
-    level = 0.5 * phase.max()
-    rises = time[1:][(phase[:-1] < level) & (phase[1:] >= level)]
-    falls = time[1:][(phase[:-1] >= level) & (phase[1:] < level)]
-    return [(rise, falls[falls > rise][0]) for rise in rises if np.any(falls > rise)]
+# the P half's plates, as the extracted core names them
+PLATES = {network: (f"v(xdut.xcore.xswitch_p_t{network})", f"v(xdut.xcore.xswitch_p_b{network})") for network in "ab"}
+COLUMNS = ["v(xdut.gate_p)", "v(inp)", "use_a", "use_b", "v(valid)", "v(vddclk)"] + [name for pair in PLATES.values() for name in pair]
 
 
 def main():
@@ -36,7 +23,7 @@ def main():
     parser.add_argument("table", type=Path, help="nodes.txt of a vgs_nodes run")
     arguments = parser.parse_args()
     print(f"vgs_nodes: reading {arguments.table}")
-    table = read_nodes(arguments.table)
+    table = read_table(arguments.table, COLUMNS)
     time = table["time"]
 
     def at(values, instant):
@@ -45,19 +32,19 @@ def main():
     # Sample every measured track of network A and B on the P half
     rows = []
     for network in ("a", "b"):
-        top, bottom = column(table, f"xswitch_p_t{network}"), column(table, f"xswitch_p_b{network}")
-        for rise, fall in pulses(time, column(table, f"use_{network}")):
+        top, bottom = (table[name] for name in PLATES[network])
+        for rise, fall in pulses(time, table[f"use_{network}"]):
             middle = (rise + fall) / 2
-            if at(column(table, "v(valid)"), middle) < 0.5:
+            if at(table["v(valid)"], middle) < 0.5:
                 continue
             stored = at(top - bottom, rise - BEFORE_USE)
             held = at(top - bottom, middle)
             rows.append({
-                "network": network, "time": middle, "input": at(column(table, "v(inp)"), middle),
-                "vddclk": at(column(table, "v(vddclk)"), middle), "stored": stored, "held": held,
-                "vgs": at(column(table, "gate_p") - column(table, "v(inp)"), middle),
-                "plate_error": at(bottom - column(table, "v(inp)"), middle),
-                "use_drop": at(top - column(table, "gate_p"), middle),
+                "network": network, "time": middle, "input": at(table["v(inp)"], middle),
+                "vddclk": at(table["v(vddclk)"], middle), "stored": stored, "held": held,
+                "vgs": at(table["v(xdut.gate_p)"] - table["v(inp)"], middle),
+                "plate_error": at(bottom - table["v(inp)"], middle),
+                "use_drop": at(top - table["v(xdut.gate_p)"], middle),
             })
     if not rows:
         sys.exit("vgs_nodes: no measured track in the table")
@@ -80,4 +67,7 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except MeasureError as error:
+        sys.exit(f"vgs_nodes: {error}")
