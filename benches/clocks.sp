@@ -50,6 +50,7 @@ let half = vecmax(v(vddclk))/2
 
 * start the running minima and maxima
 let nonoverlap = 1
+let p1e_nonoverlap = 1
 let lead_min = 1
 let lead_max = 0
 let gnd_lead = 1
@@ -94,6 +95,7 @@ while j <= 5
     meas tran gnd_fall when v($own_gnd)=$&half fall=$&j td=22n > /dev/null
     meas tran use_rise when v($own_use)=$&half rise=$&j td=22n > /dev/null
     meas tran p1_rise when v(p1)=$&half rise=$&k td=22n > /dev/null
+    meas tran p1e_rise when v(p1e)=$&half rise=$&k td=22n > /dev/null
     meas tran refb_fall when v($own_refb)=$&half fall=$&j td=22n > /dev/null
     meas tran refb_rise when v($next_refb)=$&half rise=$&j td=22n > /dev/null
     meas tran next_use_rise when v($next_use)=$&half rise=$&jn td=22n > /dev/null
@@ -103,6 +105,10 @@ while j <= 5
     let nonoverlap = (nonoverlap + x - abs(nonoverlap - x))/2
     let x = p1_rise - p2_fall
     let nonoverlap = (nonoverlap + x - abs(nonoverlap - x))/2
+    let x = p1e_rise - p2_fall
+    let nonoverlap = (nonoverlap + x - abs(nonoverlap - x))/2
+    let x = p1e_rise - p2_fall
+    let p1e_nonoverlap = (p1e_nonoverlap + x - abs(p1e_nonoverlap - x))/2
     let x = p1_fall - p1e_fall
     let lead_min = (lead_min + x - abs(lead_min - x))/2
     let lead_max = (lead_max + x + abs(lead_max - x))/2
@@ -152,6 +158,7 @@ meas tran iddclk avg i(Vvddclk) from=100n to=500n > /dev/null
 
 * print the figures
 let nonoverlap_ns = nonoverlap*1e9
+let p1e_nonoverlap_ns = p1e_nonoverlap*1e9
 let p1e_lead_ns = (p1_fall - p1e_fall)*1e9
 let p1_high_ns = (p1_fall - p1_rise)*1e9
 let p2_high_ns = (p2_fall - p2_rise)*1e9
@@ -165,7 +172,7 @@ let p2_after_pd_ns = p2_after_pd*1e9
 let p2_before_pd_ns = p2_before_pd*1e9
 let ref_margin_ns = ref_margin*1e9
 let iddclk_ua = -iddclk*1e6
-print nonoverlap_ns p1e_lead_ns p1e_lead_min_ns p1e_lead_max_ns
+print nonoverlap_ns p1e_nonoverlap_ns p1e_lead_ns p1e_lead_min_ns p1e_lead_max_ns
 print gnd_lead_ns gnd_setup_ns pd_lag_ns pd_setup_ns p2_after_pd_ns p2_before_pd_ns ref_margin_ns
 print p1_high_ns p2_high_ns use_a_pulses use_b_pulses iddclk_ua
 .endc

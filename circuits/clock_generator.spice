@@ -62,18 +62,21 @@ Xrun2 run_b run_buffered vddclk vss clock_generator_inverter wn=0.6u wp=1.2u ; d
 Xtrack1 clk_buffered run_buffered track_b vddclk vss clock_generator_nand2 ; standard gate, drives one inverter
 Xtrack2 track_b tap0 vddclk vss clock_generator_inverter wn=1u wp=2u ; drives both ramp drivers and one gate
 
-* ramp tap0 to early and tap1
-* p1e falls on the early ramp and p1 on the late one. Both ramps are an rsil resistor into a
-* MIM capacitor and differ only in the resistor, so their gate delays cancel in the p1e lead.
-* The RC product moves by about 10 % over the corners, where gate delays spread threefold.
-Xearly1 tap0 early_drive vddclk vss clock_generator_inverter wn=4u wp=8u ng=2 ; well below the ramp resistor
-XRearly early_drive early_ramp vss rsil w=0.5u l=43u ; about 0.6 kohm
-XCearly early_ramp vss cap_cmim w=18.26u l=18.26u ; 500 fF
-Xearly2 early_ramp early vddclk vss clock_generator_inverter wn=0.6u wp=1.2u ; as Xlate2
-Xlate1 tap0 late_drive vddclk vss clock_generator_inverter wn=4u wp=8u ng=2 ; as Xearly1
-XRlate late_drive late_ramp vss rsil w=0.5u l=122u ; about 1.7 kohm, sets the p1e lead
-XClate late_ramp vss cap_cmim w=18.26u l=18.26u ; as XCearly
-Xlate2 late_ramp tap1 vddclk vss clock_generator_inverter wn=0.6u wp=1.2u ; drives four gates and the next tap
+* ramp tap0 to tap1
+Xlate1 tap0 late_drive vddclk vss clock_generator_inverter wn=4u wp=8u ng=2 ; well below the ramp resistor
+XRlate1 late_drive late_ramp_1 vss rsil w=0.5u l=40.7u ; three in series, about 1.7 kohm
+XRlate2 late_ramp_1 late_ramp_2 vss rsil w=0.5u l=40.7u ; as XRlate1
+XRlate3 late_ramp_2 late_ramp vss rsil w=0.5u l=40.7u ; as XRlate1
+XClate late_ramp vss cap_cmim w=18.26u l=18.26u ; 500 fF
+Xlate2 late_ramp tap1 vddclk vss clock_generator_inverter wn=0.6u wp=1.2u ; drives two gates and the next tap
+
+* ramp clk to fall_tap
+* p1 and the use phases fall on this ramp. It starts from clk, as p1e does, so the p1e lead is
+* the ramp and its two gates, and the RC part holds it at ff_hot, where gates are fastest.
+Xfall1 clk fall_drive vddclk vss clock_generator_inverter wn=4u wp=8u ng=2 ; well below the ramp resistor
+XRfall fall_drive fall_ramp vss rsil w=0.5u l=40.7u ; about 0.6 kohm, one segment of XRlate
+XCfall fall_ramp vss cap_cmim w=18.26u l=18.26u ; 500 fF, as XClate
+Xfall2 fall_ramp fall_tap vddclk vss clock_generator_inverter wn=0.6u wp=1.2u ; drives three gates
 
 * delay tap1 to tap5
 Xdelay2 tap1 tap2 vddclk vss clock_generator_delay wc=4.4u ; use_X fall to gnd_X rise
@@ -101,23 +104,46 @@ Xslave_hold slave_feedback slave flop_clock_b flop_clock vddclk vss clock_genera
 Xsel slave_x sel vddclk vss clock_generator_inverter ; drives four gates and the master input
 Xselb sel selb vddclk vss clock_generator_inverter ; drives three gates
 
+* filter the p1e supply
+* p1e's fall is the sampling instant and its high level sets Mb's on-resistance, so the stages
+* from clk to p1e run on vloc, which the RC below keeps about 25 dB under vddclk's ripple at
+* 37 MHz. Their PMOS sit in an n-well of their own on vloc.
+XRloc1 vddclk vloc_1 vss rsil w=0.5u l=40.7u ; fourteen in series, about 8 kohm
+XRloc2 vloc_1 vloc_2 vss rsil w=0.5u l=40.7u ; as XRloc1
+XRloc3 vloc_2 vloc_3 vss rsil w=0.5u l=40.7u ; as XRloc1
+XRloc4 vloc_3 vloc_4 vss rsil w=0.5u l=40.7u ; as XRloc1
+XRloc5 vloc_4 vloc_5 vss rsil w=0.5u l=40.7u ; as XRloc1
+XRloc6 vloc_5 vloc_6 vss rsil w=0.5u l=40.7u ; as XRloc1
+XRloc7 vloc_6 vloc_7 vss rsil w=0.5u l=40.7u ; as XRloc1
+XRloc8 vloc_7 vloc_8 vss rsil w=0.5u l=40.7u ; as XRloc1
+XRloc9 vloc_8 vloc_9 vss rsil w=0.5u l=40.7u ; as XRloc1
+XRloc10 vloc_9 vloc_10 vss rsil w=0.5u l=40.7u ; as XRloc1
+XRloc11 vloc_10 vloc_11 vss rsil w=0.5u l=40.7u ; as XRloc1
+XRloc12 vloc_11 vloc_12 vss rsil w=0.5u l=40.7u ; as XRloc1
+XRloc13 vloc_12 vloc_13 vss rsil w=0.5u l=40.7u ; as XRloc1
+XRloc14 vloc_13 vloc vss rsil w=0.5u l=40.7u ; as XRloc1
+XCloc1 vloc vss cap_cmim w=50u l=50u ; two of 3.75 pF, 60 ns with the resistor
+XCloc2 vloc vss cap_cmim w=50u l=50u ; as XCloc1
+
 * drive p1e
-Xp1e_gate early tap5 p1e_b vddclk vss clock_generator_nand2 ; standard gate
-Xp1e1 p1e_b p1e_1 vddclk vss clock_generator_inverter wn=0.6u wp=1.2u ; taper of about four
-Xp1e2 p1e_1 p1e_2 vddclk vss clock_generator_inverter wn=2u wp=4u ; taper of about four
-Xp1e3 p1e_2 p1e vddclk vss clock_generator_inverter wn=6u wp=12u ng=4 ; both Mb gates, 36 um each
+* clk ends the track by the shortest path, through the NMOS next to the output. tap5 only
+* releases p1e for the next track, after p2 has fallen.
+Xp1e_gate clk tap5 p1e_b vloc vss clock_generator_nand2 ; clk on the upper NMOS
+Xp1e1 p1e_b p1e_1 vloc vss clock_generator_inverter wn=0.6u wp=1.2u ; taper of about four
+Xp1e2 p1e_1 p1e_2 vloc vss clock_generator_inverter wn=2u wp=4u ; taper of about four
+Xp1e3 p1e_2 p1e vloc vss clock_generator_inverter wn=6u wp=12u ng=4 ; both Mb gates, 36 um each
 
 * drive use_a, use_b and p1
 * p1 copies the use gates, with its driver scaled to its smaller load.
-Xuse_a_gate tap1 tap5 sel use_a_b vddclk vss clock_generator_nand3 ; standard gate
+Xuse_a_gate fall_tap tap5 sel use_a_b vddclk vss clock_generator_nand3 ; standard gate
 Xuse_a1 use_a_b use_a_1 vddclk vss clock_generator_inverter wn=0.5u wp=1u ; taper of about four
 Xuse_a2 use_a_1 use_a_2 vddclk vss clock_generator_inverter wn=1.5u wp=3u ; taper of about four
 Xuse_a3 use_a_2 use_a vddclk vss clock_generator_inverter wn=5u wp=10u ng=4 ; two switch halves, about 120 fF
-Xuse_b_gate tap1 tap5 selb use_b_b vddclk vss clock_generator_nand3 ; standard gate
+Xuse_b_gate fall_tap tap5 selb use_b_b vddclk vss clock_generator_nand3 ; standard gate
 Xuse_b1 use_b_b use_b_1 vddclk vss clock_generator_inverter wn=0.5u wp=1u ; as Xuse_a1
 Xuse_b2 use_b_1 use_b_2 vddclk vss clock_generator_inverter wn=1.5u wp=3u ; as Xuse_a2
 Xuse_b3 use_b_2 use_b vddclk vss clock_generator_inverter wn=5u wp=10u ng=4 ; as Xuse_a3
-Xp1_gate tap1 tap5 vddclk p1_b vddclk vss clock_generator_nand3 ; standard gate
+Xp1_gate fall_tap tap5 vddclk p1_b vddclk vss clock_generator_nand3 ; standard gate
 Xp1_1 p1_b p1_1 vddclk vss clock_generator_inverter wn=0.3u wp=0.6u ; taper of about two
 Xp1_2 p1_1 p1_2 vddclk vss clock_generator_inverter wn=0.5u wp=1u ; taper of about two
 Xp1_3 p1_2 p1 vddclk vss clock_generator_inverter wn=1u wp=2u ; comparison switch buffers, about 20 fF
