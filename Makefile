@@ -2,12 +2,12 @@
 
 CORNER ?= tt
 CONFIG = signoff/cutwell.toml
-BENCHES = function sfdr ripple vgs pedestal pedestal_core stability clocks switch stress model startup
+BENCHES = function sfdr ripple vgs pedestal pedestal_core stability clocks sampling_shift switch stress model startup
 PYTHON ?= python3
 # Python with the klayout module, for the layout and the LU.b measurement
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: sim test pytest lock deps layout lub $(BENCHES) logic flow ripple-reltol model-speed generated clean supply-ripple plots datasheet pedestal-whole pedestal-offsets start-mismatch vgs-nodes
+.PHONY: sim test pytest lock deps layout lub $(BENCHES) logic flow ripple-reltol model-speed generated clean supply-ripple clock-supply plots datasheet pedestal-whole pedestal-offsets start-mismatch vgs-nodes
 
 # Install the Python packages that the scripts and tests import
 deps:
@@ -49,6 +49,10 @@ start-mismatch: layout
 vgs-nodes: layout
 	signoff sim config/vgs_nodes.toml vgs_nodes --corner $(CORNER) -j 1 --out build/vgs_nodes
 	$(PYTHON) scripts/vgs_nodes.py build/vgs_nodes/spec/vgs_nodes/$(CORNER)/nodes.txt
+
+# Run the clock supply spur at the three corners, three simulations at a time; CI runs its worst corner alone
+clock-supply: layout
+	signoff sim $(CONFIG) clock_supply --corner tt,ss_cold,ff_hot -j 3 --out build/clock_supply
 
 # Measure the ripple that each supply may carry, at tt, two simulations at a time; CI does not run it
 supply-ripple: layout

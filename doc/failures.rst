@@ -114,6 +114,9 @@ Clock generator
 p1e lead spread by gate delays
   With one rsil and MIM ramp in series in the delay line, p1e led p1 by 0.56 ns at ff_hot and 1.12 ns at ss_cold, above the 1 ns bound (clocks bench at ss_cold and ff_hot). The gates around the ramp spread threefold over the corners. Two matched ramps now start from the same tap and differ only in their resistor, so their gate delays cancel, and the same runs read 0.44 ns to 0.72 ns.
 
+Sampling edge on the clock supply
+  The datasheet allowed vddclk 10 mVpp of square ripple near 37 MHz from one run at tt. With 50 mVpp on vddclk, the sampling_shift bench on the generator of 00a2d11 moved p1e's fall by 35.8 ps, 97.0 ps and 16.5 ps at tt, ss_cold and ff_hot (1.4, 3.9 and 0.7 ps per mV of ripple amplitude) and read effective shifts of 31.4 ps, 75.0 ps and 14.9 ps, and the clock_supply bench read -59.2 dBFS, -51.5 dBFS and -65.6 dBFS (doc/attempts, attempt 1 of each row). p1e fell after the clock input buffer, the track gate, a ramp driver, an rsil and MIM ramp and four more gates, all on vddclk, and p1e's high level, which sets Mb's on-resistance, was vddclk too. clk now ends the track through p1e's own NAND and taper, which run on vloc, a local supply filtered from vddclk by 8 kohm of rsil and 7.5 pF of MIM, and p1 and the use phases fall on a ramp from clk that sets the p1e lead. The schematic then read 0.52 ps, 0.38 ps and 0.46 ps in the sampling_shift bench (commit 0a0f7a3).
+
 Operating point at ss_cold
   The clocks bench at ss_cold stopped with 'timestep too small' in the operating point, and a short sfdr deck at ss_cold failed the same way with DC supplies. The latches of the flip-flop have no decided state when the clock supply starts at its full value. Every bench now ramps vddclk from 0 V in 2 ns, and the short sfdr deck at ss_cold runs (VB 0.839 V).
 

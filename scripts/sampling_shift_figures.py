@@ -27,6 +27,8 @@ def main():
         print(f"sampling shift: {shift * 1e12:+8.3f} ps effective, {edge * 1e12:+8.3f} ps edge, {level * 1e3:+7.3f} mV p1e level")
     figure("shift_ps", np.max(np.abs(shifts)) * 1e12)
     figure("edge_shift_ps", np.max(np.abs(edges)) * 1e12)
+    # What the edge does not explain comes from Mb's on-resistance, which p1e's level sets.
+    figure("resistance_shift_ps", np.max(np.abs(shifts - edges)) * 1e12)
     figure("p1e_ripple_mvpp", (np.max(levels) - np.min(levels)) * 1e3)
     figure("samples", shifts.size)
 

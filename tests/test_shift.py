@@ -107,7 +107,19 @@ def test_figures_take_the_largest_shift(tmp_path, worst):
     assert code == 0, output
     assert figures["shift_ps"] == pytest.approx(4.0, rel=1e-3)
     assert figures["edge_shift_ps"] == pytest.approx(4.0, abs=0.05)
+    assert figures["resistance_shift_ps"] < 0.05
     assert figures["samples"] == 16
+
+
+def test_figures_split_edge_and_resistance(tmp_path):
+    print("a 2 ps shift with a -1 ps edge reads 3 ps from the on-resistance")
+    write(tmp_path / "sampling_shift.txt", copies([2e-12], edges=[-1e-12], cycles=20))
+    code, figures, output = run_printing([sys.executable, str(SCRIPTS / "sampling_shift_figures.py"), "--start", "0"],
+                                         env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"})
+    assert code == 0, output
+    assert figures["shift_ps"] == pytest.approx(2.0, rel=1e-3)
+    assert figures["edge_shift_ps"] == pytest.approx(1.0, abs=0.05)
+    assert figures["resistance_shift_ps"] == pytest.approx(3.0, abs=0.05)
 
 
 def test_garbled_table_fails(tmp_path):
