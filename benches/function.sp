@@ -60,6 +60,8 @@ set xtrtol=7
 * build the sequencer from its source in the run folder before the first call of d_cosim
 shell iverilog -g2012 -o cutwell_seq.vvp $ROOT/rtl/cutwell_seq.sv $ROOT/tb/cutwell_seq_cosim.sv
 run
+* print the transient's counts and CPU time for the bench time table
+rusage traniter tranpoints accept rejected trantime tranloadtime
 set wr_singlescale
 set wr_vecnames
 let held = v(outp) - v(outn)

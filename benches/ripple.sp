@@ -99,6 +99,8 @@ XCw_vb_quiet vb_quiet 0 cparasitic c=20f
 
 .control
 run
+* print the transient's counts and CPU time for the bench time table
+rusage traniter tranpoints accept rejected trantime tranloadtime
 set wr_singlescale
 set wr_vecnames
 let held = v(outp) - v(outn)

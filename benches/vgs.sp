@@ -66,6 +66,8 @@ XCload_n outn 0 cap_cmim w=18.26u l=18.26u
 
 .control
 run
+* print the transient's counts and CPU time for the bench time table
+rusage traniter tranpoints accept rejected trantime tranloadtime
 set wr_singlescale
 set wr_vecnames
 let vgs_p = v(xdut.gate_p) - v(inp)
