@@ -77,15 +77,17 @@ crossings: layout
 generated:
 	$(PYTHON) scripts/switch_bench.py
 
-# Draw the core and the VB generator from the kit's PCells into build/gds
+# Draw the core, the VB generator and the clock generator from the kit's PCells into build/gds
 layout:
 	$(LAYOUT_PYTHON) layout/th_core.py
 	$(LAYOUT_PYTHON) layout/vb_generator.py
+	$(LAYOUT_PYTHON) layout/clock_generator.py
 
 # Measure LU.b on the drawn blocks as the specification states it
 lub: layout
 	$(LAYOUT_PYTHON) scripts/lub_check.py build/gds/th_core.gds th_core
 	$(LAYOUT_PYTHON) scripts/lub_check.py build/gds/vb_generator.gds vb_generator
+	$(LAYOUT_PYTHON) scripts/lub_check.py build/gds/clock_generator.gds clock_generator
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests
@@ -94,7 +96,7 @@ lock:
 	signoff lock
 
 # Run the kit's antenna rules on the drawn cells, one thread, into build/antenna
-ANTENNA_CELLS ?= th_core vb_generator
+ANTENNA_CELLS ?= th_core vb_generator clock_generator
 .PHONY: antenna
 antenna: layout
 	$(LAYOUT_PYTHON) scripts/antenna_check.py build/gds --cells $(ANTENNA_CELLS) --out build/antenna

@@ -18,6 +18,7 @@ LAYERS = [
     ("NWell", (31, 0), "#b0b0b0", 0.35),
     ("Activ", (1, 0), "#2e8b57", 0.7),
     ("GatPoly", (5, 0), "#d62728", 0.8),
+    ("PolyRes", (128, 0), "#e6550d", 0.6),
     ("Metal1", (8, 0), "#1f77b4", 0.45),
     ("Metal2", (10, 0), "#9467bd", 0.45),
     ("Metal3", (30, 0), "#e377c2", 0.45),
@@ -51,7 +52,7 @@ def polygons(layout, top, layer):
 
 def main():
     parser = argparse.ArgumentParser(description="Plot a drawn block")
-    parser.add_argument("--cell", choices=["th_core", "vb_generator"], default="th_core")
+    parser.add_argument("--cell", choices=["th_core", "vb_generator", "clock_generator"], default="th_core")
     parser.add_argument("--gds")
     parser.add_argument("--top")
     parser.add_argument("--output")
