@@ -47,7 +47,7 @@ XC1 slow1 vss cap_cmim w={wc} l={wc} ; sets the delay of the first half
 Xsharp1 slow1 sharp1 vddclk vss clock_generator_inverter ; restores the edge
 Xslow2 sharp1 slow2 vddclk vss clock_generator_inverter wn=0.15u wp=0.3u ; as Xslow1
 XC2 slow2 vss cap_cmim w={wc} l={wc} ; as XC1
-Xsharp2 slow2 out vddclk vss clock_generator_inverter ; restores the edge
+Xsharp2 slow2 out vddclk vss clock_generator_inverter wn=0.6u wp=1.2u ; restores the edge and drives the tap's wire along the row
 .ends clock_generator_delay
 
 .subckt clock_generator clk run p1 p1e p2 p2b pd use_a use_b gnd_a gnd_b refb_a refb_b vddclk vss
@@ -76,17 +76,17 @@ Xlate2 late_ramp tap1 vddclk vss clock_generator_inverter wn=0.6u wp=1.2u ; driv
 Xfall1 clk fall_drive vddclk vss clock_generator_inverter wn=4u wp=8u ng=2 ; well below the ramp resistor
 XRfall fall_drive fall_ramp vss rsil w=0.5u l=40.7u ; about 0.6 kohm, one segment of XRlate
 XCfall fall_ramp vss cap_cmim w=18.26u l=18.26u ; 500 fF, as XClate
-Xfall2 fall_ramp fall_tap vddclk vss clock_generator_inverter wn=0.6u wp=1.2u ; drives three gates
+Xfall2 fall_ramp fall_tap vddclk vss clock_generator_inverter wn=0.9u wp=1.8u ; drives three gates and its wire, wider than usual so that the slow ramp stretches the lead less at ss_cold
 
 * delay tap1 to tap5
-Xdelay2 tap1 tap2 vddclk vss clock_generator_delay wc=4.4u ; use_X fall to gnd_X rise
-Xdelay3 tap2 tap3 vddclk vss clock_generator_delay wc=4.4u ; gnd_X rise to pd rise
-Xdelay4 tap3 tap4 vddclk vss clock_generator_delay wc=5.2u ; pd rise to p2 rise, longer for its 0.5 ns
-Xdelay5 tap4 tap5 vddclk vss clock_generator_delay wc=4.4u ; gnd_X fall to use_X rise
+Xdelay2 tap1 tap2 vddclk vss clock_generator_delay wc=3.4u ; use_X fall to gnd_X rise
+Xdelay3 tap2 tap3 vddclk vss clock_generator_delay wc=3.4u ; gnd_X rise to pd rise
+Xdelay4 tap3 tap4 vddclk vss clock_generator_delay wc=4.0u ; pd rise to p2 rise, longer for its 0.5 ns
+Xdelay5 tap4 tap5 vddclk vss clock_generator_delay wc=3.4u ; gnd_X fall to use_X rise
 
 * clock the select flip-flop after p2
-Xflop_delay1 hold_ready flop_delay vddclk vss clock_generator_delay wc=4.4u ; with Xflop_delay2, toggles about 2 ns after p2
-Xflop_delay2 flop_delay flop_clock vddclk vss clock_generator_delay wc=4.4u ; as Xflop_delay1
+Xflop_delay1 hold_ready flop_delay vddclk vss clock_generator_delay wc=3.4u ; with Xflop_delay2, toggles about 2 ns after p2
+Xflop_delay2 flop_delay flop_clock vddclk vss clock_generator_delay wc=3.4u ; as Xflop_delay1
 Xflop_clock flop_clock flop_clock_b vddclk vss clock_generator_inverter ; drives four pass gates
 
 * latch the master

@@ -123,14 +123,16 @@ def delay(name, a, y):
     return [inverter(f"{name}.Xslow1", a, slow1, wn=0.15, wp=0.3),
             inverter(f"{name}.Xsharp1", slow1, sharp1),
             inverter(f"{name}.Xslow2", sharp1, slow2, wn=0.15, wp=0.3),
-            inverter(f"{name}.Xsharp2", slow2, y)]
+            inverter(f"{name}.Xsharp2", slow2, y, wn=0.6, wp=1.2)]
 
 
 # timing row: ramp drivers over the resistor bank, clock and run buffers, the select flip-flop,
 # then the delay taps over their capacitors
-DELAYS = [("Xdelay2", "tap1", "tap2", 4.4), ("Xdelay3", "tap2", "tap3", 4.4), ("Xdelay4", "tap3", "tap4", 5.2),
-          ("Xdelay5", "tap4", "tap5", 4.4), ("Xflop_delay1", "hold_ready", "flop_delay", 4.4),
-          ("Xflop_delay2", "flop_delay", "flop_clock", 4.4)]
+# name, input, output, capacitor side, and the width of its slot under the row
+DELAYS = [("Xdelay2", "tap1", "tap2", 3.4, 4.4), ("Xdelay3", "tap2", "tap3", 3.4, 4.4),
+          ("Xdelay4", "tap3", "tap4", 4.0, 5.2), ("Xdelay5", "tap4", "tap5", 3.4, 4.4),
+          ("Xflop_delay1", "hold_ready", "flop_delay", 3.4, 4.4),
+          ("Xflop_delay2", "flop_delay", "flop_clock", 3.4, 4.4)]
 TIMING = [
     inverter("Xlate1", "tap0", "late_drive", wn=4.0, wp=8.0, ng=2),
     inverter("Xfall1", "clk", "fall_drive", wn=4.0, wp=8.0, ng=2),
@@ -153,7 +155,7 @@ TIMING = [
     inverter("Xsel", "slave_x", "sel"),
     inverter("Xselb", "sel", "selb"),
     nor2("Xp2_gate", "tap0", "tap4", "hold_ready"),
-] + [gate for name, a, y, _ in DELAYS for gate in delay(name, a, y)]
+] + [gate for name, a, y, *_ in DELAYS for gate in delay(name, a, y)]
 
 # p1e's stages on vloc, at the left end of the driver row
 LOCAL = [
@@ -169,7 +171,7 @@ DRIVERS = [
     inverter("Xp1_1", "p1_b", "p1_1", wn=0.3, wp=0.6, apart=True),
     inverter("Xp1_2", "p1_1", "p1_2", wn=0.5, wp=1.0, apart=True),
     inverter("Xp1_3", "p1_2", "p1", wn=1.0, wp=2.0, apart=True),
-    inverter("Xfall2", "fall_ramp", "fall_tap", wn=0.6, wp=1.2, apart=True),
+    inverter("Xfall2", "fall_ramp", "fall_tap", wn=0.9, wp=1.8, apart=True),
     nand3("Xuse_a_gate", "fall_tap", "tap5", "sel", "use_a_b"),
     inverter("Xuse_a1", "use_a_b", "use_a_1", wn=0.5, wp=1.0, apart=True),
     inverter("Xuse_a2", "use_a_1", "use_a_2", wn=1.5, wp=3.0, apart=True),
@@ -260,9 +262,9 @@ MIM_SPACE = 1.6       # between neighbouring capacitors, for 1.64 um between the
 def delay_starts(x):
     """Each delay tap starts over its own pair of capacitors"""
     starts = {}
-    for name, _, _, size in DELAYS:
+    for name, *_, slot in DELAYS:
         starts[f"{name}.Xslow1"] = x
-        x = snap(x + size + MIM_SPACE)
+        x = snap(x + slot + MIM_SPACE)
     return starts
 
 
@@ -525,9 +527,9 @@ def draw_ramp_caps(draw):
 def draw_delay_caps(draw, row, starts):
     """Each delay tap's capacitors one above the other; returns the Metal4 drops of their top plates"""
     upper_top = row.y - 2.7
-    lower_top = upper_top - max(size for *_, size in DELAYS) - MIM_SPACE
+    lower_top = upper_top - max(slot for *_, slot in DELAYS) - MIM_SPACE
     drops = []
-    for name, _, _, size in DELAYS:
+    for name, _, _, size, slot in DELAYS:
         x = starts[f"{name}.Xslow1"]
         cap = pcell(draw.layout, "cmim", w=f"{size:g}u", l=f"{size:g}u")
 
@@ -538,22 +540,24 @@ def draw_delay_caps(draw, row, starts):
         draw.box("TM1", tap[0] - 0.85, upper_top - 1.0, tap[0] + 0.85, tap[1])
         drops.append((f"{name}_slow1", *tap))
 
-        # lower capacitor on slow2, tapped below
+        # lower capacitor on slow2, at the slot's right edge, tapped below
         bottom = lower_top - size
-        draw.place(cap, x, bottom)
-        tap = (x + size - 1.16, bottom - 1.85)
+        draw.place(cap, x + slot - size, bottom)
+        tap = (x + slot - 1.16, bottom - 1.85)
         island(draw, *tap)
         draw.box("TM1", tap[0] - 0.85, tap[1], tap[0] + 0.85, bottom + 1.0)
         drops.append((f"{name}_slow2", *tap))
 
         # bottom plates to the vss rail beside the slow2 column
-        draw.box("M5", x - 0.6, lower_top + 0.6, x + 0.4, upper_top - size - 0.6)
-        draw.box("M5", x + size - 0.6, upper_top, x + size + 0.4, row.vss_rail[1])
-        draw.stack("M1", "M5", x + size - 0.6, row.vss_rail[0], x + size + 0.4, row.vss_rail[1])
+        draw.box("M5", x - 0.6, lower_top - 0.5, x + slot - size + 1.0, upper_top - size + 0.5)
+        draw.box("M5", x + size - 0.6, upper_top, x + slot + 0.4, row.vss_rail[1])
+        draw.stack("M1", "M5", x + slot - 0.6, row.vss_rail[0], x + slot + 0.4, row.vss_rail[1])
 
     # join the lower plates to the ramp capacitors' plates
     first = starts[f"{DELAYS[0][0]}.Xslow1"]
-    draw.box("M5", first - 0.6, RAMP_CAPS["fall_ramp"][1] + RAMP_CAP, first + 0.4, lower_top - 4.0)
+    first_size, first_slot = DELAYS[0][3:]
+    draw.box("M5", first - 0.6, RAMP_CAPS["fall_ramp"][1] + RAMP_CAP, first + first_slot - first_size + 1.0,
+             lower_top - first_size + 0.5)
     return drops
 
 
