@@ -54,9 +54,9 @@ vgs-nodes: layout
 clock-supply: layout
 	signoff sim $(CONFIG) clock_supply --corner tt,ss_cold,ff_hot -j 3 --out build/clock_supply
 
-# Measure the ripple that each supply may carry, at tt, two simulations at a time; CI does not run it
+# Measure the ripple that each supply may carry, at the three corners, six simulations at a time; CI does not run it
 supply-ripple: layout
-	signoff sim config/supply_ripple.toml supply_ripple --corner tt -j 2 --out build/supply_ripple || \
+	signoff sim config/supply_ripple.toml supply_ripple --corner tt,ss_cold,ff_hot -j 6 --out build/supply_ripple || \
 	  echo "signoff sim exits non-zero while any amplitude misses its row, so the figures decide"
 	$(PYTHON) scripts/supply_ripple.py --values build/supply_ripple/spec/values.csv
 

@@ -11,7 +11,8 @@ from cutwell import MeasureError
 from cutwell.values import extracted_cells, largest_within, log_figures, number, read_values, spec_rows, split_where
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
-CONFIGS = ("signoff/cutwell.toml", "signoff/th_core.toml", "signoff/vb_generator.toml", "config/supply_ripple.toml")
+CONFIGS = ("signoff/cutwell.toml", "signoff/th_core.toml", "signoff/vb_generator.toml", "signoff/clock_generator.toml",
+           "config/supply_ripple.toml")
 FIGURE_FIELDS = ["run", "figure", "where", "value", "unit", "view"]
 
 # Benches whose runs simulate no netlist of their own
@@ -288,32 +289,33 @@ def table_lines(lines, records, rows):
     return out
 
 
-def ripple_lines(records, rows, corner="tt"):
-    """Per-amplitude spurs of the supply ripple tolerance, and the largest amplitude on each supply that holds the limit."""
-    detail = ["| supply | ripple, mVpp | spur, dBFS | status | view | run |", "|---|---|---|---|---|---|"]
-    summary = ["| supply | largest ripple measured that holds the limit | limit | corner | view | run |", "|---|---|---|---|---|---|"]
+def ripple_lines(records, rows, corners=("tt", "ss_cold", "ff_hot")):
+    """Per-amplitude spurs of the supply ripple tolerance, and the largest amplitude on each supply that holds the limit, by corner."""
+    detail = ["| supply | corner | ripple, mVpp | spur, dBFS | status | view | run |", "|---|---|---|---|---|---|---|"]
+    summary = ["| supply | corner | largest ripple measured that holds the limit | limit | view | run |", "|---|---|---|---|---|---|"]
     for supply, name in RIPPLE_ROWS.items():
         lower, upper, unit, _, _ = limit_of(rows, (name,))
         (parameter, planned), = rows[name]["at"].items()
-        points = {number(amplitude, name): None for amplitude in planned}
-        own = [record for record in records if record["figure"] == name and record["corner"] == corner]
-        for record in own:
-            key, _, text = record["conditions"].partition("=")
-            if key != parameter:
-                raise MeasureError(f"{name} at {record['where']!r} does not set {parameter}")
-            points[number(text, name)] = record["value"]
-        views = ", ".join(sorted({record["view"] for record in own}))
-        runs = ", ".join(sorted({record["run"] for record in own}))
-        for amplitude, value in sorted(points.items()):
-            shown = f"{value:.1f}" if value is not None else ""
-            verdict = "no figure" if value is None else "met" if value <= upper else "missed"
-            detail.append(f"| {supply} | {1e3 * amplitude:g} | {shown} | {verdict} | {views} | {runs} |")
-        if any(value is None for value in points.values()):
-            largest = "not measured"
-        else:
-            passed = largest_within(points, upper)
-            largest = f"{1e3 * passed:g} mVpp" if passed is not None else f"below {1e3 * min(points):g} mVpp"
-        summary.append(f"| {supply} | {largest} | <= {upper:g} {unit} | {corner} | {views} | {runs} |")
+        for corner in corners:
+            points = {number(amplitude, name): None for amplitude in planned}
+            own = [record for record in records if record["figure"] == name and record["corner"] == corner]
+            for record in own:
+                key, _, text = record["conditions"].partition("=")
+                if key != parameter:
+                    raise MeasureError(f"{name} at {record['where']!r} does not set {parameter}")
+                points[number(text, name)] = record["value"]
+            views = ", ".join(sorted({record["view"] for record in own}))
+            runs = ", ".join(sorted({record["run"] for record in own}))
+            for amplitude, value in sorted(points.items()):
+                shown = f"{value:.1f}" if value is not None else ""
+                verdict = "no figure" if value is None else "met" if value <= upper else "missed"
+                detail.append(f"| {supply} | {corner} | {1e3 * amplitude:g} | {shown} | {verdict} | {views} | {runs} |")
+            if any(value is None for value in points.values()):
+                largest = "not measured"
+            else:
+                passed = largest_within(points, upper)
+                largest = f"{1e3 * passed:g} mVpp" if passed is not None else f"below {1e3 * min(points):g} mVpp"
+            summary.append(f"| {supply} | {corner} | {largest} | <= {upper:g} {unit} | {views} | {runs} |")
     return {"ripple_tolerance": summary, "ripple_detail": detail}
 
 

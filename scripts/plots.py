@@ -110,13 +110,16 @@ def vgs_plot(folder, output):
 
 
 def supply_ripple_plot(values, config, output):
-    found = tolerance(read_values(values), spec_rows(config), "tt")
-    figure, axes = plt.subplots(figsize=(6, 3.2))
-    for supply, marker in (("vdd", "o-"), ("vddclk", "s-")):
-        points = sorted(found[supply]["points"].items())
-        axes.semilogx([1e3 * amplitude for amplitude, _ in points], [spur for _, spur in points], marker, label=f"ripple on {supply}")
-    axes.axhline(spur_limit(), color="gray", linestyle="--", label=f"limit, {spur_limit():g} dBFS")
-    axes.set(xlabel="square ripple at 37.19 MHz, mVpp", ylabel="spur at the hold node, dBFS", title="Ripple on each supply, tt")
+    records, rows = read_values(values), spec_rows(config)
+    figure, axes = plt.subplots(figsize=(6, 3.4))
+    for corner, colour in (("tt", "C0"), ("ss_cold", "C1"), ("ff_hot", "C2")):
+        found = tolerance(records, rows, corner)
+        for supply, marker in (("vdd", "o-"), ("vddclk", "s--")):
+            points = sorted(found[supply]["points"].items())
+            axes.semilogx([1e3 * amplitude for amplitude, _ in points], [spur for _, spur in points], marker,
+                          color=colour, label=f"{supply}, {corner}")
+    axes.axhline(spur_limit(), color="gray", linestyle=":", label=f"limit, {spur_limit():g} dBFS")
+    axes.set(xlabel="square ripple at 37.19 MHz, mVpp", ylabel="spur at the hold node, dBFS", title="Ripple on each supply")
     finish(figure, axes, output)
 
 
@@ -163,7 +166,7 @@ def main():
              ("startup_tt.png", startup_plot, bench_folder(arguments, "function")),
              ("vgs_tt.png", vgs_plot, bench_folder(arguments, "vgs"))]
     if arguments.supply_ripple:
-        plots.append(("supply_ripple_tt.png", lambda values, output: supply_ripple_plot(values, arguments.supply_ripple_config, output),
+        plots.append(("supply_ripple.png", lambda values, output: supply_ripple_plot(values, arguments.supply_ripple_config, output),
                       arguments.supply_ripple))
     if arguments.model:
         model = read_table(arguments.model, ["held", "held_quiet"])

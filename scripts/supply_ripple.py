@@ -44,18 +44,19 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--values", type=Path, default=Path("build/supply_ripple/spec/values.csv"))
     parser.add_argument("--config", type=Path, default=Path("config/supply_ripple.toml"))
-    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--corner", default="tt,ss_cold,ff_hot", help="corners, with commas between them")
     arguments = parser.parse_args()
     print(f"supply ripple: reading {arguments.values} against {arguments.config}")
-    found = tolerance(read_values(arguments.values), spec_rows(arguments.config), arguments.corner)
-    for supply, result in found.items():
-        for amplitude, spur in sorted(result["points"].items()):
-            verdict = "holds" if spur <= result["limit"] else "misses"
-            print(f"supply ripple: {supply} {1e3 * amplitude:g} mVpp at {arguments.corner}: spur {spur:.1f} dBFS, "
-                  f"{verdict} {result['limit']:g} dBFS")
-        largest = result["largest"]
-        text = f"{1e3 * largest:g} mVpp" if largest is not None else "none of the measured amplitudes"
-        print(f"supply ripple: {supply} holds {result['limit']:g} dBFS up to {text}")
+    records, rows = read_values(arguments.values), spec_rows(arguments.config)
+    for corner in arguments.corner.split(","):
+        for supply, result in tolerance(records, rows, corner).items():
+            for amplitude, spur in sorted(result["points"].items()):
+                verdict = "holds" if spur <= result["limit"] else "misses"
+                print(f"supply ripple: {supply} {1e3 * amplitude:g} mVpp at {corner}: spur {spur:.1f} dBFS, "
+                      f"{verdict} {result['limit']:g} dBFS")
+            largest = result["largest"]
+            text = f"{1e3 * largest:g} mVpp" if largest is not None else "none of the measured amplitudes"
+            print(f"supply ripple: {supply} at {corner} holds {result['limit']:g} dBFS up to {text}")
 
 
 if __name__ == "__main__":

@@ -91,19 +91,31 @@ def test_line_of_two_rows_sharing_a_figure(rows):
 def test_ripple_tolerance_tables(rows):
     print("vdd holding up to 200 mVpp and vddclk failing at its first amplitude")
     found = [record("vdd_ripple_spur", "tt vdd_ripple=0.1", -110.0), record("vdd_ripple_spur", "tt vdd_ripple=0.4", -70.0),
-             record("vdd_ripple_spur", "tt vdd_ripple=0.2", -90.0), record("vddclk_ripple_spur", "tt vddclk_ripple=0.01", -60.0),
-             record("vddclk_ripple_spur", "tt vddclk_ripple=0.03", -50.0), record("vddclk_ripple_spur", "tt vddclk_ripple=0.1", -40.0)]
-    blocks = tables.ripple_lines(found, rows)
-    assert cells(blocks["ripple_tolerance"][2])[:2] == ["vdd", "200 mVpp"]
-    assert cells(blocks["ripple_tolerance"][3])[:2] == ["vddclk", "below 10 mVpp"]
-    assert [cells(line)[:4] for line in blocks["ripple_detail"][2:5]] == [["vdd", "100", "-110.0", "met"], ["vdd", "200", "-90.0", "met"],
-                                                                          ["vdd", "400", "-70.0", "missed"]]
+             record("vdd_ripple_spur", "tt vdd_ripple=0.2", -90.0), record("vddclk_ripple_spur", "tt vddclk_ripple=0.05", -60.0),
+             record("vddclk_ripple_spur", "tt vddclk_ripple=0.1", -50.0), record("vddclk_ripple_spur", "tt vddclk_ripple=0.2", -40.0)]
+    blocks = tables.ripple_lines(found, rows, corners=("tt",))
+    assert cells(blocks["ripple_tolerance"][2])[:3] == ["vdd", "tt", "200 mVpp"]
+    assert cells(blocks["ripple_tolerance"][3])[:3] == ["vddclk", "tt", "below 50 mVpp"]
+    assert [cells(line)[:5] for line in blocks["ripple_detail"][2:5]] == [["vdd", "tt", "100", "-110.0", "met"],
+                                                                          ["vdd", "tt", "200", "-90.0", "met"],
+                                                                          ["vdd", "tt", "400", "-70.0", "missed"]]
+
+
+def test_ripple_tolerance_by_corner(rows):
+    print("vdd holding 400 mVpp at tt and 100 mVpp at ss_cold, each corner on a row of its own")
+    found = [record("vdd_ripple_spur", f"{corner} vdd_ripple={amplitude}", value)
+             for corner, values in (("tt", (-110.0, -100.0, -90.0)), ("ss_cold", (-80.0, -70.0, -60.0)))
+             for amplitude, value in zip(("0.1", "0.2", "0.4"), values)]
+    blocks = tables.ripple_lines(found, rows, corners=("ss_cold", "tt"))
+    assert cells(blocks["ripple_tolerance"][2])[:3] == ["vdd", "ss_cold", "100 mVpp"]
+    assert cells(blocks["ripple_tolerance"][3])[:3] == ["vdd", "tt", "400 mVpp"]
+    assert cells(blocks["ripple_tolerance"][4])[:3] == ["vddclk", "ss_cold", "not measured"]
 
 
 def test_ripple_tolerance_without_every_amplitude(rows):
     print("a supply with an amplitude missing is not measured")
-    blocks = tables.ripple_lines([record("vdd_ripple_spur", "tt vdd_ripple=0.1", -110.0)], rows)
-    assert cells(blocks["ripple_tolerance"][2])[1] == "not measured"
+    blocks = tables.ripple_lines([record("vdd_ripple_spur", "tt vdd_ripple=0.1", -110.0)], rows, corners=("tt",))
+    assert cells(blocks["ripple_tolerance"][2])[2] == "not measured"
 
 
 def test_blocks_replace_their_marked_places():

@@ -121,15 +121,33 @@ def test_values_fail_when_garbled(tmp_path):
 
 
 def test_tolerance_reads_each_supply(tmp_path):
-    print("vdd holds up to 200 mVpp and vddclk up to 30 mVpp in the case table")
-    code, _, output = run("supply_ripple.py", tmp_path, "--values", str(CASES / "supply_ripple_values.csv"), cwd=ROOT)
+    print("vdd holds up to 200 mVpp and vddclk up to 100 mVpp in the case table")
+    code, _, output = run("supply_ripple.py", tmp_path, "--values", str(CASES / "supply_ripple_values.csv"),
+                          "--corner", "tt", cwd=ROOT)
     assert code == 0, output
-    assert "vdd holds -72 dBFS up to 200 mVpp" in output
-    assert "vddclk holds -72 dBFS up to 30 mVpp" in output
+    assert "vdd at tt holds -72 dBFS up to 200 mVpp" in output
+    assert "vddclk at tt holds -72 dBFS up to 100 mVpp" in output
+
+
+def test_tolerance_reads_each_corner(tmp_path):
+    print("with 20 dB more at ss_cold and 3 dB less at ff_hot, vdd holds 100, 200 and 200 mVpp and vddclk 50, 100 and 100 mVpp")
+    code, _, output = run("supply_ripple.py", tmp_path, "--values", str(CASES / "supply_ripple_values_corners.csv"), cwd=ROOT)
+    assert code == 0, output
+    assert "vdd at ss_cold holds -72 dBFS up to 100 mVpp" in output
+    assert "vddclk at ss_cold holds -72 dBFS up to 50 mVpp" in output
+    assert "vdd at ff_hot holds -72 dBFS up to 200 mVpp" in output
+    assert "vddclk at ff_hot holds -72 dBFS up to 100 mVpp" in output
+
+
+def test_tolerance_fails_on_a_missing_corner(tmp_path):
+    print("a table with tt alone fails when every corner is asked for")
+    code, _, output = run("supply_ripple.py", tmp_path, "--values", str(CASES / "supply_ripple_values.csv"), cwd=ROOT)
+    assert code != 0, output
 
 
 def test_tolerance_fails_on_a_missing_run(tmp_path):
     print("a planned amplitude whose run gave no value fails")
-    code, _, output = run("supply_ripple.py", tmp_path, "--values", str(CASES / "supply_ripple_values_missing.csv"), cwd=ROOT)
+    code, _, output = run("supply_ripple.py", tmp_path, "--values", str(CASES / "supply_ripple_values_missing.csv"),
+                          "--corner", "tt", cwd=ROOT)
     assert code != 0
     assert "no value at 0.1" in output
