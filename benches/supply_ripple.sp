@@ -60,7 +60,7 @@ XCload_n outn 0 cap_cmim w=18.26u l=18.26u
 XCload_quiet_p outp_quiet 0 cap_cmim w=18.26u l=18.26u
 XCload_quiet_n outn_quiet 0 cap_cmim w=18.26u l=18.26u
 
-.tran 0.5n {tstop}
+.tran 0.2n {tstop}
 .save v(outp) v(outn) v(outp_quiet) v(outn_quiet) v(xdut.vb) v(xdut_quiet.vb) v(xdut.p1e) v(xdut.p2)
 
 .control
