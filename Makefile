@@ -7,7 +7,7 @@ PYTHON ?= python3
 # Python with the klayout module, for the layout and the LU.b measurement
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: sim test pytest lock deps layout lub $(BENCHES) logic flow ripple-reltol model-speed generated clean supply-ripple plots datasheet pedestal-whole pedestal-offsets start-mismatch vgs-nodes
+.PHONY: sim test pytest lock deps layout lub $(BENCHES) logic flow ripple-reltol sfdr-reltol model-speed generated clean supply-ripple plots datasheet pedestal-whole pedestal-offsets start-mismatch vgs-nodes
 
 # Install the Python packages that the scripts and tests import
 deps:
@@ -26,6 +26,11 @@ logic flow:
 # Rerun the ripple bench with reltol cut tenfold; the spur must move by less than 0.5 dB
 ripple-reltol:
 	$(PYTHON) scripts/reltol_rerun.py --config $(CONFIG) --corner $(CORNER)
+
+# Rerun the sfdr bench with reltol cut tenfold, which tells the worst spur from the simulator's
+# error where floor_dbc lies within about 10 dB of it (ss_cold); CI does not run it
+sfdr-reltol: layout
+	$(PYTHON) scripts/reltol_rerun.py --config $(CONFIG) --corner $(CORNER) --bench sfdr --figure sfdr_dbc
 
 # Time the model against the sfdr deck on the same 64-sample record at tt and print the ratio; CI does not run it
 model-speed: layout
