@@ -106,7 +106,7 @@ Xselb sel selb vddclk vss clock_generator_inverter ; drives three gates
 
 * filter the p1e supply
 * p1e's fall is the sampling instant and its high level sets Mb's on-resistance, so the stages
-* from clk to p1e run on vloc, which the RC below keeps about 25 dB under vddclk's ripple at
+* from clk to p1e run on vloc, which the RC below keeps about 23 dB under vddclk's ripple at
 * 37 MHz. Their PMOS sit in an n-well of their own on vloc.
 XRloc1 vddclk vloc_1 vss rsil w=0.5u l=40.7u ; fourteen in series, about 8 kohm
 XRloc2 vloc_1 vloc_2 vss rsil w=0.5u l=40.7u ; as XRloc1

@@ -251,3 +251,71 @@ Review of the plan for the margin at ss_cold and the drawn VB generator
      - moderate
      - Each item is costed against the README's table of bench times, and the total is judged on a clean-clone run with nothing else running.
      - the time that the clean-clone ``.ci/run`` prints
+
+Review of the built design after the drawn VB generator
+-------------------------------------------------------
+
+The built design was read against its own runs after the clean-clone CI run of commit 00a2d11. Each finding was fixed at its cause or shown to be no fault.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - The datasheet allowed vddclk 10 mVpp of square ripple near 37 MHz from one run at tt. p1e fell after about 0.9 ns (tt) to 1.5 ns (ss_cold) of gates and an RC ramp on vddclk, and its high level, which sets Mb's on-resistance, was vddclk. With 50 mVpp on vddclk the sampling instant moved by 31.4 ps, 75.0 ps and 14.9 ps at tt, ss_cold and ff_hot, and the spur read -59.2 dBFS, -51.5 dBFS and -65.6 dBFS.
+     - major
+     - clk ends the track through p1e's own NAND and taper, which run on vloc, a local supply filtered from vddclk by rsil and MIM (about 23 dB at 37 MHz at typical). p1 and the use phases fall on a ramp from clk that sets the p1e lead.
+     - sampling_shift bench (row sampling_shift, at most 5 ps at every corner); clock_supply bench (row clock_supply_spur, at ss_cold in CI, three corners in ``make clock-supply``); first attempts in doc/attempts
+   * - X2
+     - CI took 34 to 41 minutes and up to 260.5 core-minutes against the specification's aim of 30 minutes, and the next work adds a drawn block and two rows.
+     - major
+     - The ripple, sfdr, function and vgs decks print their timepoints, rejected points, Newton iterations and CPU time, and scripts/bench_times.py tables them. The timepoints come from the clock edges, and every change that saved work (a longer maximum step, a looser truncation tolerance) moved figures, so nothing was cut.
+     - the time that the clean-clone ``.ci/run`` prints and the README's table of bench times
+   * - X3
+     - SFDR at ss_cold read 86.6 dBc against 89.0 dBc in an earlier clean-clone run, with no change that explained it.
+     - minor
+     - None in the design. At reltol = 1e-4 the simulator's error lies about 10 dB under HD3 at ss_cold and moved the figure by about 2 dB either way. At 1e-5 the circuit of f8eb79e reads 86.97 dBc and that of 00a2d11 88.35 dBc, so the real HD3 improved, through the wider hold-off NOR NMOS and C_X.
+     - ``make sfdr-reltol CORNER=ss_cold``, sfdr_dbc at reltol 1e-4 and 1e-5
+   * - X4
+     - The datasheet's supply-tolerance table was measured at tt alone, while a user needs the ripple that a supply may carry at every corner.
+     - moderate
+     - ``make supply-ripple`` measures both supplies at the three corners on every drawn block, and the datasheet tables each corner.
+     - ``make supply-ripple``, recorded in the datasheet
+
+Review of the plan for the sampling edge and the drawn clock generator
+----------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Y1
+     - A shift row that reads only p1e's edge misses p1e's high level, which sets Mb's on-resistance. The held charge lags the input by (C_H + C_L) R_Mb, and on the generator of 00a2d11 the sampling_shift bench read that part at 22.0 ps at ss_cold for 50 mVpp on p1e's level, so a generator with a perfect edge and its last stage on vddclk would pass such a row and miss the spur.
+     - major
+     - p1e's stages, and the PMOS that holds it high, run on the filtered vloc. The shift is read from the held charge of a sampling network driven through 100 ohm, so edge and level count together, and the bench prints the edge's part, the on-resistance part and p1e's level ripple beside it. The datasheet gives clk's edge time as a condition.
+     - sampling_shift bench (shift_ps, edge_shift_ps, resistance_shift_ps, p1e_ripple_mvpp); ``make clock-supply`` at three corners
+   * - Y2
+     - Splitting the ripple deck would not shorten CI, since the Cutwell pair holds about 690 of its 738 devices, and a second thread in one bench oversubscribes the cores.
+     - major
+     - No split. Where the CPU goes was measured, and the new items were costed against the table of bench times.
+     - the time that the clean-clone ``.ci/run`` prints
+   * - Y3
+     - Once p1e has its own path from clk, nothing checks p1e's rise against p2's fall. A p1e that rises before p2 falls empties the held charge through Mb while every bench reads the hold node before p2 falls.
+     - moderate
+     - clock_nonoverlap also covers p1e's rise against p2's fall, and the clocks bench prints p1e_nonoverlap_ns.
+     - clocks bench at three corners (row clock_nonoverlap)
+   * - Y4
+     - Filtered stages in a row whose n-well sits on vddclk have their PMOS bulks on the rippled supply.
+     - moderate
+     - p1e's four stages sit in an n-well of their own tied to vloc, outside the vddclk rows, and their PMOS bulks are on vloc in the schematic.
+     - LVS of clock_generator (signoff/clock_generator.toml); sampling_shift on the extracted generator

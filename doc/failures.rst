@@ -117,6 +117,15 @@ p1e lead spread by gate delays
 Sampling edge on the clock supply
   The datasheet allowed vddclk 10 mVpp of square ripple near 37 MHz from one run at tt. With 50 mVpp on vddclk, the sampling_shift bench on the generator of 00a2d11 moved p1e's fall by 35.8 ps, 97.0 ps and 16.5 ps at tt, ss_cold and ff_hot (1.4, 3.9 and 0.7 ps per mV of ripple amplitude) and read effective shifts of 31.4 ps, 75.0 ps and 14.9 ps, and the clock_supply bench read -59.2 dBFS, -51.5 dBFS and -65.6 dBFS (doc/attempts, attempt 1 of each row). p1e fell after the clock input buffer, the track gate, a ramp driver, an rsil and MIM ramp and four more gates, all on vddclk, and p1e's high level, which sets Mb's on-resistance, was vddclk too. clk now ends the track through p1e's own NAND and taper, which run on vloc, a local supply filtered from vddclk by 8 kohm of rsil and 7.5 pF of MIM, and p1 and the use phases fall on a ramp from clk that sets the p1e lead. The schematic then read 0.52 ps, 0.38 ps and 0.46 ps in the sampling_shift bench (commit 0a0f7a3).
 
+p1e lead on the drawn generator
+  With p1e on its own path from clk, the early ramp of the note above is gone, and the lead is the fall ramp from clk and its two gates. The first drawing of the generator read p1e_lead_max at 1.21 ns at ss_cold against the 1 ns row (clocks bench on the extraction). The fall ramp's sharpening inverter Xfall2 (0.6 um) is driven by a slow edge, so each femtofarad on fall_tap moved p1 and the use phases about 25 ps later at ss_cold, and the same extraction without fall_tap's wiring read 0.86 ns. Xfall2 now sits beside its three gates with fall_tap alone on the top track (0.989 ns), and is 0.9 um wide, and the clocks bench read the lead at 0.37 ns to 0.90 ns over the three corners (``signoff sim signoff/cutwell.toml clocks --corner ss_cold,ff_hot,tt`` at commit 273e717).
+
+Track shortened by the delay taps' wiring
+  On the same extraction the clocks bench read the track (p1) at 13.9 ns and the hold at 13.3 ns at ss_cold, against 18.5 ns and 17.4 ns on the schematic, so the vgs bench's mid-track sample would have fallen inside the switch's 7.5 ns turn-on. A copy of that run with the extracted wiring removed from the tap nets and the taps' inner nodes read 18.0 ns, and with it removed from the capacitor nodes alone 16.4 ns, so the minimum inverters that drive each tap along the row set most of it. Each tap's output inverter is now 0.6 um wide and its capacitors 3.4 um square (4.0 um for Xdelay4) in place of 4.4 um (5.2 um), and the same command at commit 273e717 read the track at 16.9 ns, 20.2 ns and 21.7 ns at ss_cold, tt and ff_hot, with the non-overlap at 8.0 ns, 4.8 ns and 3.2 ns.
+
+Antenna ratio on the ramp gates
+  The antenna deck found the ramps' sharpening inverters over the ratio on the first drawing, because their inputs reach only the ramp capacitor's top plate and a resistor, which the deck does not count as a path to diffusion. The ramp capacitors' top plates now reach their nodes through a TopMetal2 jumper, and ``make antenna`` found no violation on the generator.
+
 Operating point at ss_cold
   The clocks bench at ss_cold stopped with 'timestep too small' in the operating point, and a short sfdr deck at ss_cold failed the same way with DC supplies. The latches of the flip-flop have no decided state when the clock supply starts at its full value. Every bench now ramps vddclk from 0 V in 2 ns, and the short sfdr deck at ss_cold runs (VB 0.839 V).
 

@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from th_core import ROOT, Drawing, new_layout, pcell, pya, snap  # noqa: E402
+from th_core import Drawing, pcell, pya, snap, write_gds  # noqa: E402
 
 WIRE = 0.3            # M2 stubs, M3 tracks and M4 columns
 TRACK_PITCH = 0.6
@@ -686,14 +686,7 @@ def clock_generator(layout):
 
 
 def main():
-    layout = new_layout()
-    print("drawing clock_generator")
-    top = clock_generator(layout)
-    output = ROOT / "build" / "gds" / "clock_generator.gds"
-    output.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(output))
-    box = top.dbbox()
-    print(f"wrote {output.relative_to(ROOT)} ({box.width():.1f} um by {box.height():.1f} um)")
+    write_gds("clock_generator", clock_generator)
 
 
 if __name__ == "__main__":

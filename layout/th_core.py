@@ -364,17 +364,23 @@ def network_alone(layout):
     return cell
 
 
+def write_gds(name, draw):
+    """Draw a cell with draw(layout) and write it to build/gds/NAME.gds"""
+    layout = new_layout()
+    print(f"drawing {name}")
+    top = draw(layout)
+    output = ROOT / "build" / "gds" / f"{name}.gds"
+    output.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(output))
+    box = top.dbbox()
+    print(f"wrote {output.relative_to(ROOT)} ({box.width():.1f} um by {box.height():.1f} um)")
+
+
 def main():
     parser = argparse.ArgumentParser(description="Draw the Cutwell core")
     parser.add_argument("--cell", choices=["th_core", "sampling_network"], default="th_core")
     arguments = parser.parse_args()
-    layout = new_layout()
-    top = th_core(layout) if arguments.cell == "th_core" else network_alone(layout)
-    output = ROOT / "build" / "gds" / f"{arguments.cell}.gds"
-    output.parent.mkdir(parents=True, exist_ok=True)
-    print(f"drawing {arguments.cell}")
-    layout.write(str(output))
-    print(f"wrote {output.relative_to(ROOT)} ({top.bbox().width() * layout.dbu:.1f} um by {top.bbox().height() * layout.dbu:.1f} um)")
+    write_gds(arguments.cell, th_core if arguments.cell == "th_core" else network_alone)
 
 
 if __name__ == "__main__":

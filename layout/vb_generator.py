@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from th_core import ROOT, Drawing, new_layout, pcell, snap  # noqa: E402
+from th_core import Drawing, pcell, snap, write_gds  # noqa: E402
 
 STUB = 0.3            # M2 stubs and M3 tracks
 TRACK_PITCH = 0.6
@@ -415,14 +415,7 @@ def vb_generator(layout):
 
 
 def main():
-    layout = new_layout()
-    print("drawing vb_generator")
-    top = vb_generator(layout)
-    output = ROOT / "build" / "gds" / "vb_generator.gds"
-    output.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(output))
-    box = top.dbbox()
-    print(f"wrote {output.relative_to(ROOT)} ({box.width():.1f} um by {box.height():.1f} um)")
+    write_gds("vb_generator", vb_generator)
 
 
 if __name__ == "__main__":
