@@ -30,6 +30,10 @@ EXTRAS = {
     "vgs.supply_term_mv": ("mV", "max"),
     "vgs.vddclk_term_mv": ("mV", "max"),
     "vgs.turn_on_band_ns": ("ns", "max"),
+    "sampling_shift.edge_shift_ps": ("ps", "max"),
+    "sampling_shift.resistance_shift_ps": ("ps", "max"),
+    "sampling_shift.p1e_ripple_mvpp": ("mV", "max"),
+    "clocks.p1e_nonoverlap_ns": ("ns", "min"),
 }
 
 # Lines of each generated table: parameter, condition, row (or rows sharing a figure) or extra, decimals
@@ -69,10 +73,18 @@ TABLES = {
         ("VB over vdd at 37 MHz, drawn VB generator", "40 uA load, lumped refresh load", "psr37", 1),
     ],
     "clock": [
-        ("Non-overlap of p1 and p2", "smaller of the two gaps", "clock_nonoverlap", 2),
+        ("Non-overlap of p1 and p1e against p2", "smallest of the three gaps", "clock_nonoverlap", 2),
+        ("Non-overlap of p1e's rise against p2's fall", "", "clocks.p1e_nonoverlap_ns", 2),
+        ("Non-overlap, drawn generator alone", "phases loaded by their gates", "nonoverlap", 2),
         ("p1e lead over p1, shortest", "", "clock_p1e_lead_min", 2),
         ("p1e lead over p1, longest", "", "clock_p1e_lead_max", 2),
         ("Refresh to use margin", "least gap between a network's refresh and use edges", "clock_refresh_margin", 2),
+        ("Sampling instant shift", "50 mVpp square ripple on vddclk at 37.19 MHz, 16 samples", "sampling_shift", 2),
+        ("Shift of p1e's fall", "as above", "sampling_shift.edge_shift_ps", 2),
+        ("Shift from Mb's on-resistance", "as above", "sampling_shift.resistance_shift_ps", 2),
+        ("p1e's level ripple", "as above", "sampling_shift.p1e_ripple_mvpp", 2),
+        ("Ripple spur from vddclk at the hold node", "as above, whole circuit, 64 samples", "clock_supply_spur", 1),
+        ("vloc over vddclk", "37.19 MHz, drawn generator alone", "vloc_rejection", 1),
     ],
     "stress": [
         ("Largest voltage across a boost-network device", "whole circuit, start-up and run", ("circuit_stress", "circuit_stress_ff_hot"), 3),
@@ -147,7 +159,9 @@ def view(spec, bench, corner):
     if not folders:
         raise MeasureError(f"{spec} has no run of bench {bench} at {corner}")
     cells = sorted({cell for folder in folders for cell in extracted_cells(folder)})
-    return "extracted " + " and ".join(cells) if cells else "schematic"
+    if not cells:
+        return "schematic"
+    return "extracted " + (", ".join(cells[:-1]) + " and " + cells[-1] if len(cells) > 1 else cells[0])
 
 
 def collect(specs, rows, run):
