@@ -269,3 +269,14 @@ def test_collect_reads_a_command_benchs_log(tmp_path, rows):
     (run / "command.log").write_text("sfdr: reading sfdr.txt\nfloor_dbc = -98.25\n")
     found = {(item["figure"], item["where"]): item for item in tables.collect([tmp_path / "spec"], rows, "run A")}
     assert found[("sfdr.floor_dbc", "tt")]["value"] == -98.25
+
+
+@pytest.mark.parametrize("count, shown", [(2, "extracted clock_generator and th_core"),
+                                          (3, "extracted clock_generator, th_core and vb_generator")])
+def test_view_names_every_extracted_cell(tmp_path, count, shown):
+    print(f"a run with {count} extracted cells names them all, in order")
+    run = tmp_path / "spec" / "sfdr" / "tt"
+    run.mkdir(parents=True)
+    names = ["clock_generator", "th_core", "vb_generator"][:count]
+    run.joinpath("cells.spice").write_text("".join(f"* {name}, extracted by Magic\n" for name in reversed(names)))
+    assert tables.view(tmp_path / "spec", "sfdr", "tt") == shown
