@@ -60,7 +60,7 @@ Xrun2 run_b run_buffered vddclk vss clock_generator_inverter wn=0.6u wp=1.2u ; d
 
 * hold the track request off while run is low
 Xtrack1 clk_buffered run_buffered track_b vddclk vss clock_generator_nand2 ; standard gate, drives one inverter
-Xtrack2 track_b tap0 vddclk vss clock_generator_inverter wn=1u wp=2u ; drives both ramp drivers and one gate
+Xtrack2 track_b tap0 vddclk vss clock_generator_inverter wn=1u wp=2u ; drives the ramp driver and one gate
 
 * ramp tap0 to tap1
 Xlate1 tap0 late_drive vddclk vss clock_generator_inverter wn=4u wp=8u ng=2 ; well below the ramp resistor
@@ -68,7 +68,7 @@ XRlate1 late_drive late_ramp_1 vss rsil w=0.5u l=40.7u ; three in series, about 
 XRlate2 late_ramp_1 late_ramp_2 vss rsil w=0.5u l=40.7u ; as XRlate1
 XRlate3 late_ramp_2 late_ramp vss rsil w=0.5u l=40.7u ; as XRlate1
 XClate late_ramp vss cap_cmim w=18.26u l=18.26u ; 500 fF
-Xlate2 late_ramp tap1 vddclk vss clock_generator_inverter wn=0.6u wp=1.2u ; drives two gates and the next tap
+Xlate2 late_ramp tap1 vddclk vss clock_generator_inverter wn=0.6u wp=1.2u ; drives the next tap
 
 * ramp clk to fall_tap
 * p1 and the use phases fall on this ramp. It starts from clk, as p1e does, so the p1e lead is

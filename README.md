@@ -90,8 +90,33 @@ The conventional switch's own ripple spur is -79.0 dBFS at tt, -71.7 dBFS at ss_
 
 ### SFDR against the simulator's floor
 
-The sfdr bench prints floor_dbc, the largest bin of the record that is no harmonic of the input up to the 9th. It read -107.5 dBc, -95.7 dBc and -117.3 dBc at tt, ss_cold and ff_hot in the run above, so the worst spur stands 11.4 dB, 9.1 dB and 32.2 dB above it. At tt and ss_cold the worst spur stands close to the floor, so those figures are known only to a few dB, and they clear the 66 dBc row by more than 20 dB. In the clean-clone run of 999b522 the floor at tt read -110.1 dBc and the SFDR 94.3 dBc. Since then the clock supply's ramp at the start of the deck grew from 2 ns to 30 ns and the hold-off NOR changed, and which of the two raised the floor was not isolated.
+The sfdr bench prints floor_dbc, the largest bin of the record that is no harmonic of the input up to the 9th. At ss_cold the worst spur is HD3 on bin 23, and the simulator's error at reltol = 1e-4 lies only about 10 dB below it, so the CI figure there is known to about ±2 dB. `make sfdr-reltol CORNER=ss_cold` reruns the bench with reltol cut tenfold and fails when sfdr_dbc moves by 0.5 dB or more. At commit b32cc35 it read 86.64 dBc at 1e-4 and 88.35 dBc at 1e-5, with the floor down from -95.7 dBc to -108.2 dBc, and a further run at 1e-6 read 88.03 dBc. It therefore fails there, as a record of that error rather than of the circuit. The fall from 89.0 dBc in the clean-clone run of 999b522 to 86.6 dBc in later runs is this error. The circuit of f8eb79e reads 86.97 dBc at 1e-5 and 87.27 dBc at 1e-6, so the real HD3 at ss_cold improved by about 1 dB since, through the wider hold-off NOR NMOS (+0.7 dB at 1e-5) and C_X (+0.55 dB), while the VB generator's extraction cost 0.13 dB. The clearance to the 66 dBc row is over 20 dB either way.
 
+### Sampling edge and the clock supply
+
+The sampling instant is where Mb turns off, and vddclk moved it in two ways: through the timing of p1e's fall, which came after about 0.9 ns (tt) to 1.5 ns (ss_cold) of gates and an RC ramp on vddclk, and through p1e's high level, which sets Mb's on-resistance in track, since the held charge lags the input by (C_H + C_L) R_Mb. With 50 mVpp of square ripple on vddclk at 37.19 MHz that moved the instant by 31.4 ps, 75.0 ps and 14.9 ps at tt, ss_cold and ff_hot, and put a spur of -59.2 dBFS, -51.5 dBFS and -65.6 dBFS at the hold node (doc/attempts/sampling_shift_1.rst and clock_supply_spur_1.rst).
+
+clk now ends the track by the shortest path. p1e is a NAND of clk and tap5 followed by a three-stage taper, with clk on the NMOS next to the NAND's output, and tap5 only releases p1e for the next track after p2 has fallen. These four stages, including the PMOS that holds p1e high in track, run on vloc, a local supply filtered from vddclk by fourteen rsil segments in series (about 8 kohm) and two 3.75 pF MIMs, and their PMOS sit in an n-well of their own on vloc. The row vloc_rejection of signoff/clock_generator.toml holds vloc at least 21 dB under vddclk at 37.19 MHz on the extracted generator. p1 and the use phases fall on an rsil and MIM ramp that starts from clk as p1e does, so the p1e lead is that ramp and its two gates. The non-overlap and the refresh timing come from the delay line as before, and the clocks bench now also measures p1e's rise against p2's fall in clock_nonoverlap.
+
+The 6.9 ps that -72 dBFS allows at bin 29 (a shift of ±Δ on a full-scale sine at f_in gives sidebands of at most 2 (2π f_in) Δ/π of full scale) was split three ways:
+
+| part | share | how it is held |
+|---|---|---|
+| clk's switching point | about 0.2 ps | the NAND that reads clk runs on vloc, whose ripple of about ±2.5 mV moves its threshold by about half that, against clk's 200 ps edge of 1.08 V at ss_cold |
+| p1e's edge | the rest | the path from clk to p1e is four stages, all on vloc |
+| Mb's on-resistance | at most 1.5 ps | p1e's level ripple of about 4.4 mVpp at ss_cold, from vloc |
+
+The last two have opposite signs: a higher vloc makes the edge earlier and lowers Mb's resistance, so that the held charge lags the input less. The sampling_shift bench places two copies of the clock generator, one with 50 mVpp of square ripple (1 ns edges) on its vddclk on bin 119 and one on a quiet vddclk, with clk and run from shared sources through separate 50 ohm resistors. Each copy drives a sampling network whose input plates follow the same full-scale sine through 100 ohm, about the 50 ohm source and Ms. The sine runs at fs/2 with a zero crossing at every sampling instant, where it slews 28 mV/ns. The bench reads, at 16 instants from 250 ns on, the difference of the two copies' outputs over the quiet output's slope in the nanosecond after the instant, which counts the edge and Mb's on-resistance together, and prints the largest (shift_ps), the shift of p1e's fall (edge_shift_ps), what the edge does not explain (resistance_shift_ps) and p1e's level ripple a nanosecond before its fall (p1e_ripple_mvpp). On the drawn generator at commit 273e717 it read:
+
+| corner | shift_ps | edge_shift_ps | resistance_shift_ps | p1e_ripple_mvpp |
+|---|---|---|---|---|
+| tt | 0.79 | 1.32 | 0.63 | 4.9 |
+| ss_cold | 0.79 | 3.47 | 2.68 | 4.8 |
+| ff_hot | 0.58 | 0.75 | 0.31 | 5.5 |
+
+At ss_cold the on-resistance part is above its share, because p1e's level carries 4.8 mVpp, and it cancels most of the edge's part. The row sampling_shift holds the effective shift to 5 ps at every corner.
+
+The clock_supply bench is the supply ripple testbench (benches/supply_ripple.sp) with 50 mVpp on vddclk and a quiet vdd, so that a Cutwell copy on the rippled vddclk sits beside one on a quiet vddclk, with the ripple bench's spur code and floor check. A run costs 30 to 55 core-minutes, so CI runs it at ss_cold alone, where `make clock-supply`, which runs it at the three corners, finds the spur highest.
 ### Pedestal on the schematic and on the drawn core
 
 The specification sets the pedestal row on schematic transistors, and it is judged there. The pedestal bench places both bootstrap_switch halves and the sampling network from their schematics, joined as th_core joins them, with its phases from bench sources through real impedances and edges and no start-up. VB comes from the VB generator's extraction, settled in the operating point, and is common to both halves, so a mismatch inside the generator moves both halves' gate drive alike and, to first order, adds no differential offset of its own. The pedestal_core bench runs the same stimulus on the extracted th_core, for the row pedestal_sigma_extracted at tt.
