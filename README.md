@@ -227,22 +227,24 @@ make sim     # the function bench at tt, printing its figures
 make test    # the script tests, the lock, the layout, LU.b, the antenna rules, then signoff run on every configuration in signoff/
 ```
 
-`make BENCH CORNER=ss_cold` runs one bench at one corner (BENCH is one of function, sfdr, ripple, vgs, pedestal, pedestal_core, stability, clocks, switch, stress, model and startup), and `make logic` and `make flow` run the sequencer's benches. `make layout` draws the core and the VB generator into build/gds/th_core.gds and build/gds/vb_generator.gds, `make lub` measures LU.b on both, and `make antenna` runs the kit's antenna rules on both. `.ci/run` installs what the tests use, runs `make test`, tables the bench times and prints signoff/pending.
+`make BENCH CORNER=ss_cold` runs one bench at one corner (BENCH is one of function, sfdr, ripple, vgs, pedestal, pedestal_core, stability, clocks, sampling_shift, switch, stress, model and startup), and `make logic` and `make flow` run the sequencer's benches. `make layout` draws the core, the VB generator and the clock generator into build/gds/th_core.gds, build/gds/vb_generator.gds and build/gds/clock_generator.gds, `make lub` measures LU.b on all three, and `make antenna` runs the kit's antenna rules on all three. `.ci/run` installs what the tests use, runs `make test`, tables the bench times and prints signoff/pending.
 
 These targets run longer records outside CI, and their results are recorded:
 - `make ripple-reltol` reruns the ripple deck with reltol cut tenfold and fails when the spur moves by 0.5 dB or more. Its run at tt on commit 42874ad, with the schematic core and steps of at most 0.2 ns, read -114.51 dBFS at reltol = 1e-4 and -114.50 dBFS at 1e-5, a move of 0.010 dB. Its run at tt on commit d633c91, with the extracted core, steps of at most 0.5 ns and the ripple command bench, read -114.09 dBFS and -114.10 dBFS, a move of 0.010 dB, in 49 CPU minutes. model_error_db read 0.55 dB and 0.19 dB in the same two runs, since the model's block runs take the tighter reltol too.
+- `make sfdr-reltol CORNER=ss_cold` reruns the sfdr bench with reltol cut tenfold (results above).
+- `make clock-supply` runs the clock_supply bench at the three corners (results above).
 - `make pedestal-whole` runs the whole-circuit pedestal bench at tt (results above).
 - `make pedestal-offsets` runs the pedestal benches on the schematic and on the extracted core at tt, with and without the kit's MOS length and width offsets (results above).
 - `make start-mismatch` reruns the sfdr deck at ss_cold with the fixed-seed mismatch sample whose start once failed (results above).
 - `make crossings` runs the shortest benches of every block at four crossing corners (doc/crossings.rst, with its results).
 - `make model-speed` times the model against the transistors (results above).
 - `make vgs-nodes CORNER=ff_hot` reruns the vgs deck with the P half's plates saved and prints the charge that C_X gives up in each track (results above).
-- `make supply-ripple` measures the ripple that vdd and vddclk may carry at tt, in six runs of about 133 CPU minutes. At commit b436c8a, vdd held the -72 dBFS limit up to 400 mVpp (the largest amplitude measured) and vddclk only up to 10 mVpp (doc/datasheet.md).
+- `make supply-ripple` measures the ripple that vdd and vddclk may carry at the three corners, in eighteen runs, with every drawn block extracted (results in doc/datasheet.md).
 - `make plots` redraws doc/plots from the tt runs of `signoff sim`, or from RUN, the spec folder of a whole run, and `make datasheet` writes the datasheet's tables from doc/datasheet_figures.csv, which `python3 scripts/datasheet_tables.py collect` fills from a run's folders.
 
 The project needs ngspice 45 with the kit's OSDI models and XSPICE's d_cosim, the IHP SG13G2 kit under $PDK_ROOT, Icarus Verilog (iverilog, vvp and the ivlng library that d_cosim loads), OpenROAD-flow-scripts in $FLOW_HOME with the ihp-sg13g2 platform, Yosys, KLayout with its Python module (klayout.db, in $PYTHON_EXE or installed by `.ci/run`), Python 3 with NumPy, pytest and matplotlib, and `signoff`, the project's sign-off command. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
-The plots in doc/plots/ are drawn by `python3 scripts/plots.py --run SPEC --model SPEC/ripple/tt/model.txt`, where SPEC is build/signoff/cutwell/spec of the run above and model.txt is the model's record that its ripple run wrote, and by `python3 scripts/layout_plot.py --cell th_core` and `--cell vb_generator` from the GDS that `make layout` writes. The supply ripple plot comes from `make supply-ripple` (doc/datasheet.md). `make plots RUN=SPEC` draws all of them.
+The plots in doc/plots/ are drawn by `python3 scripts/plots.py --run SPEC --model SPEC/ripple/tt/model.txt`, where SPEC is build/signoff/cutwell/spec of the run above and model.txt is the model's record that its ripple run wrote, and by `python3 scripts/layout_plot.py --cell th_core`, `--cell vb_generator` and `--cell clock_generator` from the GDS that `make layout` writes. The supply ripple plot comes from `make supply-ripple` (doc/datasheet.md). `make plots RUN=SPEC` draws all of them.
 
 ![Ripple products](doc/plots/ripple_tt.png)
 
@@ -253,13 +255,13 @@ The plots in doc/plots/ are drawn by `python3 scripts/plots.py --run SPEC --mode
 | folder | content |
 |---|---|
 | circuits/ | one block a file: bootstrap_switch, vb_generator, clock_generator, sampling_network, conventional_switch, and the levels th_core and cutwell |
-| layout/ | th_core.py, which places the kit's PCells one at a time and draws every wire, bootstrap_switch.py, the switch half that it places twice, and vb_generator.py, the VB generator |
+| layout/ | th_core.py, which places the kit's PCells one at a time and draws every wire, bootstrap_switch.py, the switch half that it places twice, vb_generator.py, the VB generator, and clock_generator.py, the clock generator |
 | rtl/, tb/, flow/ | the sequencer cutwell_seq, its testbenches and d_cosim wrapper, and its OpenROAD flow script with its configuration and constraints |
 | model/ | the real-number model, its testbench and the decks of its block runs |
 | benches/ | ngspice decks, one a bench; switch.sp and stress.sp are generated by scripts/switch_bench.py (`make generated`) |
 | scripts/ | the measurement code (package cutwell: spectra, spurs, sine fit, held samples, settling, turn-on, the model's runner), the figure and command scripts that the benches call, the LU.b and antenna scripts, the datasheet's table generator and the plot scripts |
 | tests/ | script tests (pytest), their inputs in tests/cases/, planted faults in tests/faults/ |
-| signoff/ | cutwell.toml, th_core.toml, vb_generator.toml, the locked limits cutwell.limits.toml, and the open items in pending |
+| signoff/ | cutwell.toml, th_core.toml, vb_generator.toml, clock_generator.toml, the locked limits cutwell.limits.toml, and the open items in pending |
 | config/ | configurations that CI does not run: the crossing corners, the whole-circuit pedestal, the pedestal without the kit's length and width offsets, and the supply ripple |
 | doc/ | datasheet.md and its figures, model.rst, sequencer.rst, design_review.rst, failures.rst, crossings.rst, the records of the attempts at rows out of reach (attempts/) and the plots |
 
@@ -276,13 +278,17 @@ The plots in doc/plots/ are drawn by `python3 scripts/plots.py --run SPEC --mode
 | pedestal_core | the same stimulus on the extracted th_core | offset_mv, gain |
 | stability | the VB generator's schematic (through the listed wrapper vb_generator_schematic) with the refresh load, Tian's probe between its ports loop_out and loop_in | phase_margin_deg, vb_v, dvb_dvdd_pct, psr37_db, psr111_db, psr185_db, idd_ua |
 | loop (signoff/vb_generator.toml) | the extracted VB generator alone, the stability bench's loop measurement and its vdd drive at 40 uA | phase_margin_deg, psr37_db, psr111_db, psr185_db |
-| clocks | the clock generator with its loads | nonoverlap_ns, p1e_lead_min_ns, p1e_lead_max_ns, ref_margin_ns, iddclk_ua and the other margins |
+| clocks | the clock generator with its loads | nonoverlap_ns (p1 and p1e against p2), p1e_nonoverlap_ns, p1e_lead_min_ns, p1e_lead_max_ns, ref_margin_ns, iddclk_ua and the other margins |
+| sampling_shift | two clock generators, one with 50 mVpp of square ripple on its vddclk on bin 119, each driving a sampling network through 100 ohm from a full-scale sine at fs/2 that crosses zero at every sampling instant, 16 instants | shift_ps, edge_shift_ps, resistance_shift_ps, p1e_ripple_mvpp |
+| clock_supply | benches/supply_ripple.sp with 50 mVpp of square ripple on vddclk on bin 119 and a quiet vdd: Cutwell on the rippled vddclk beside a copy on a quiet one, 64 held samples | spur_dbfs, floor_dbfs, quiet_dbfs, vb_ripple_mvpp |
 | switch | one bootstrap_switch and one conventional_switch from bench phases and a 0.78 V VB | ron_ohm, ron_conv_ohm, ron_ratio, stress_v, stress_bulk_v, idle_na |
-| stress | the blocks of cutwell placed one by one, the switches and the clock generator from their schematics and the drawn VB generator from its extraction, supplies ramped from zero, run high, a full-scale 3.75 MHz sine over 2.07 us, the idle current averaged over its last two periods | stress_v and stress_bulk_v of the P half over start-up and run, idle_na, idle_peak_na |
+| stress | the blocks of cutwell placed one by one, the switches from their schematics and the drawn VB generator and clock generator from their extractions, supplies ramped from zero, run high, a full-scale 3.75 MHz sine over 2.07 us, the idle current averaged over its last two periods | stress_v and stress_bulk_v of the P half over start-up and run, idle_na, idle_peak_na |
 | startup | the whole circuit from zero supplies, the bias ramped with vdd, vb_en and run raised together at 250 ns from sources, a zero differential input, 2.2 us | startup_us, vb_v, refreshes |
 | logic (command, once) | the sequencer's self-checking testbench and reset test in Icarus | failures |
 | flow (command, once) | cutwell_seq through the stock OpenROAD flow and the kit's DRC deck | setup_slack_ns, hold_slack_ns, violations |
 | core (signoff/th_core.toml) | the extracted th_core alone from bench phases and a 0.78 V VB, a 20 mV step held by each network | gain, gain_a, gain_b, offset_mv |
+| generator (signoff/clock_generator.toml) | the extracted clock generator alone, p1e, p2 and p2b loaded by the sampling network's switch transistors and the switch phases by capacitors | nonoverlap_ns |
+| vloc (signoff/clock_generator.toml) | the extracted clock generator alone with clk and run high, a small signal on vddclk at 37.19 MHz | rejection_db |
 
 The ripple spur is read from the difference of each circuit and its quiet copy, which share every timestep. The difference holds what the ripple added and cancels what both copies share, which is mostly the sampling-instant error of the shared clock edges (quiet_dbfs, near -98 dBFS on every bin). floor_dbfs is the largest bin of the same difference where no ripple product lands, and the bench fails when it is not 10 dB below spur_dbfs. The spectrum script refuses a bin plan in which a ripple product lands on DC, fs/2, fs/2 - fin, fin or its neighbours, or a harmonic of the input up to the 7th. The ripple deck takes steps of up to 0.5 ns, which moved no figure at tt against 0.2 ns (doc/failures.rst).
 
@@ -297,6 +303,7 @@ The planted faults are applied by signoff to a copy, and each is caught by a row
 | ready_one_cycle_early | ready raised 47 cycles after vb_en instead of 48 | sequencer_bench |
 | open_drain_riser (signoff/th_core.toml) | a riser missing from the N half's drain wire of the drawn core | LVS of th_core |
 | nb_mirror_order (signoff/vb_generator.toml) | one finger of the VB generator's nb mirror drawn as the wrong device (Mnp in place of Mn) | LVS of vb_generator |
+| master_pass_phases (signoff/clock_generator.toml) | the flip-flop's master input pass gate drawn with its two clock phases swapped | LVS of clock_generator |
 
 ## Unmet and skipped
 
