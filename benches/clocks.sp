@@ -60,6 +60,7 @@ let pd_setup = 1
 let p2_after_pd = 1
 let p2_before_pd = 1
 let ref_margin = 1
+let handover = 1
 
 * measure tracks 3 to 10, an A track and a B track each pass
 let j = 2
@@ -131,6 +132,9 @@ while j <= 5
     let ref_margin = (ref_margin + x - abs(ref_margin - x))/2
     let x = next_use_rise - refb_rise
     let ref_margin = (ref_margin + x - abs(ref_margin - x))/2
+    * the other network's refresh ends before this one's starts
+    let x = refb_fall - refb_rise
+    let handover = (handover + x - abs(handover - x))/2
   end
   let j = j + 1
 end
@@ -171,9 +175,11 @@ let pd_setup_ns = pd_setup*1e9
 let p2_after_pd_ns = p2_after_pd*1e9
 let p2_before_pd_ns = p2_before_pd*1e9
 let ref_margin_ns = ref_margin*1e9
+let refresh_handover_ns = handover*1e9
 let iddclk_ua = -iddclk*1e6
 print nonoverlap_ns p1e_nonoverlap_ns p1e_lead_ns p1e_lead_min_ns p1e_lead_max_ns
 print gnd_lead_ns gnd_setup_ns pd_lag_ns pd_setup_ns p2_after_pd_ns p2_before_pd_ns ref_margin_ns
+print refresh_handover_ns
 print p1_high_ns p2_high_ns use_a_pulses use_b_pulses iddclk_ua
 .endc
 

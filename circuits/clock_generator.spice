@@ -168,11 +168,17 @@ Xp2_2 p2_1 p2 vddclk vss clock_generator_inverter wn=1.5u wp=3u ; hold short NMO
 Xp2b_1 hold_ready p2b vddclk vss clock_generator_inverter wn=1.5u wp=3u ; hold short PMOS, about 30 fF
 
 * drive refb_a and refb_b
-Xrefb_a_gate sel run_buffered refb_a_b vddclk vss clock_generator_nand2 ; standard gate
+* A network's refresh starts only once the other's has ended, so that the two boost capacitors
+* never meet on VB at a toggle. sel and selb alone let refb_a fall one inverter before refb_b
+* rose, 0.40 ns of overlap at ss_cold on the drawn generator. Each hold gate keeps its network's
+* refresh off while the other network's refresh phase is still low; with run low both refresh.
+Xrefb_a_hold refb_b selb refb_a_hold vddclk vss clock_generator_nand2 ; standard gate, refb_b on the upper NMOS
+Xrefb_a_gate refb_a_hold run_buffered refb_a_b vddclk vss clock_generator_nand2 ; standard gate
 Xrefb_a1 refb_a_b refb_a_1 vddclk vss clock_generator_inverter wn=0.5u wp=1u ; taper of about four
 Xrefb_a2 refb_a_1 refb_a_2 vddclk vss clock_generator_inverter wn=1.5u wp=3u ; taper of about four
 Xrefb_a3 refb_a_2 refb_a vddclk vss clock_generator_inverter wn=4u wp=8u ng=2 ; two switch halves, about 120 fF
-Xrefb_b_gate selb run_buffered refb_b_b vddclk vss clock_generator_nand2 ; standard gate
+Xrefb_b_hold refb_a sel refb_b_hold vddclk vss clock_generator_nand2 ; as Xrefb_a_hold
+Xrefb_b_gate refb_b_hold run_buffered refb_b_b vddclk vss clock_generator_nand2 ; standard gate
 Xrefb_b1 refb_b_b refb_b_1 vddclk vss clock_generator_inverter wn=0.5u wp=1u ; as Xrefb_a1
 Xrefb_b2 refb_b_1 refb_b_2 vddclk vss clock_generator_inverter wn=1.5u wp=3u ; as Xrefb_a2
 Xrefb_b3 refb_b_2 refb_b vddclk vss clock_generator_inverter wn=4u wp=8u ng=2 ; as Xrefb_a3

@@ -192,11 +192,13 @@ DRIVERS = [
     inverter("Xp2_1", "hold_ready", "p2_1", wn=0.5, wp=1.0),
     inverter("Xp2_2", "p2_1", "p2", wn=1.5, wp=3.0),
     inverter("Xp2b_1", "hold_ready", "p2b", wn=1.5, wp=3.0),
-    nand2("Xrefb_a_gate", "sel", "run_buffered", "refb_a_b"),
+    nand2("Xrefb_a_hold", "refb_b", "selb", "refb_a_hold"),
+    nand2("Xrefb_a_gate", "refb_a_hold", "run_buffered", "refb_a_b"),
     inverter("Xrefb_a1", "refb_a_b", "refb_a_1", wn=0.5, wp=1.0),
     inverter("Xrefb_a2", "refb_a_1", "refb_a_2", wn=1.5, wp=3.0),
     inverter("Xrefb_a3", "refb_a_2", "refb_a", wn=4.0, wp=8.0, ng=2),
-    nand2("Xrefb_b_gate", "selb", "run_buffered", "refb_b_b"),
+    nand2("Xrefb_b_hold", "refb_a", "sel", "refb_b_hold"),
+    nand2("Xrefb_b_gate", "refb_b_hold", "run_buffered", "refb_b_b"),
     inverter("Xrefb_b1", "refb_b_b", "refb_b_1", wn=0.5, wp=1.0),
     inverter("Xrefb_b2", "refb_b_1", "refb_b_2", wn=1.5, wp=3.0),
     inverter("Xrefb_b3", "refb_b_2", "refb_b", wn=4.0, wp=8.0, ng=2),
@@ -221,16 +223,19 @@ TIMING_TRACKS = [
 ]
 # fall_tap runs alone on the top track, since each femtofarad on it moves the fall of p1 and of
 # the use phases about 25 ps later at ss_cold, where p1e's lead is closest to its 1 ns ceiling.
+# refb_b runs on a track of its own above fall_tap's, back to Xrefb_a_hold, whose span
+# crosses every refb_a net; fall_tap ends before the refresh drivers begin.
 DRIVER_TRACKS = [
-    ["tap5", "selb", "refb_b_1"],
+    ["tap5", "selb", "refb_a_1", "refb_b_1"],
     ["clk", "p1e_1", "p1_b", "p1_1", "fall_ramp", "use_a_b", "use_a_1", "use_a_2", "tap4", "hold_ready",
      "refb_a_b", "refb_a_2", "refb_b_b", "refb_b_2"],
     ["p1e_b", "p1e_2", "vddclk", "p1_2", "run_buffered"],
-    ["sel", "refb_a_1"],
-    ["use_b_b", "use_b_1", "use_b_2", "tap2", "gnd_b_b", "p2_1"],
+    ["sel"],
+    ["use_b_b", "use_b_1", "use_b_2", "tap2", "gnd_b_b", "p2_1", "refb_a_hold", "refb_b_hold"],
     ["gnd_a_b", "tap3", "pd_1", "gnd_b_1"],
-    ["p1e", "p1", "use_a", "use_b", "gnd_a_1", "pd_b", "pd", "gnd_b", "p2", "p2b", "refb_a", "refb_b"],
+    ["p1e", "p1", "use_a", "use_b", "gnd_a_1", "pd_b", "pd", "gnd_b", "p2", "p2b", "refb_a"],
     ["fall_tap", "gnd_a"],
+    ["refb_b"],
 ]
 
 # Metal4 columns between the rows and up to the top edge, by net
@@ -238,7 +243,7 @@ COLUMNS = {
     "clk": 3.45, "p1e": 7.96, "run": 14.5, "run_buffered": 20.6, "p1": 21.2, "sel": 21.8,
     "tap5": 28.4, "use_a": 33.35, "selb": 36.8, "tap4": 38.0, "use_b": 43.3, "tap2": 44.3,
     "tap3": 49.9, "gnd_a": 51.2, "pd": 56.5, "hold_ready": 60.5, "gnd_b": 63.4, "p2": 66.34,
-    "p2b": 67.56, "refb_a": 73.56, "refb_b": 80.07,
+    "p2b": 67.56, "refb_a": 75.9, "refb_b": 84.75,
 }
 PORTS = ["clk", "run", "p1e", "p1", "use_a", "use_b", "gnd_a", "pd", "gnd_b", "p2", "p2b", "refb_a", "refb_b"]
 TIE_PITCH = 14.0

@@ -79,6 +79,7 @@ TABLES = {
         ("p1e lead over p1, shortest", "", "clock_p1e_lead_min", 2),
         ("p1e lead over p1, longest", "", "clock_p1e_lead_max", 2),
         ("Refresh to use margin", "least gap between a network's refresh and use edges", "clock_refresh_margin", 2),
+        ("Refresh handover", "least gap from one network's refresh end to the other's start", "clock_refresh_handover", 2),
         ("Sampling instant shift", "50 mVpp square ripple on vddclk at 37.19 MHz, 16 samples", "sampling_shift", 2),
         ("Shift of p1e's fall", "as above", "sampling_shift.edge_shift_ps", 2),
         ("Shift from Mb's on-resistance", "as above", "sampling_shift.resistance_shift_ps", 2),
