@@ -23,7 +23,7 @@ The start-up sequencer cutwell_seq (rtl/cutwell_seq.sv, synthesisable SystemVeri
 
 ## Results
 
-The core th_core (both switch halves and the sampling network) is drawn, and every bench of signoff/cutwell.toml that places it simulates its extraction (Magic, capacitance only). The VB generator is drawn too, is signed off on its own in signoff/vb_generator.toml, and every cutwell bench that places it simulates its extraction. The stability rows stay on its schematic, where the specification sets them, through the listed wrapper vb_generator_schematic. The clock generator and the conventional switch are schematics with the kit's junction areas and estimated wire loads. The view column says which netlist each figure comes from. The specification sets the VGS spread, the supply current, the ripple margin and the pedestal on schematic transistors. The first three are read from benches that place th_core, so on its extraction, which adds the drawn wiring to the same devices. The pedestal is a mismatch figure, and the extraction averages the kit's per-instance length and width offsets over single fingers and reads several times lower, so that row is judged on the schematic core, and the extracted core has a row of its own.
+The core th_core (both switch halves and the sampling network) is drawn, and every bench of signoff/cutwell.toml that places it simulates its extraction (Magic, capacitance only). The VB generator is drawn too, is signed off on its own in signoff/vb_generator.toml, and every cutwell bench that places it simulates its extraction. The stability rows stay on its schematic, where the specification sets them, through the listed wrapper vb_generator_schematic. The clock generator is drawn too, is signed off on its own in signoff/clock_generator.toml, and every cutwell bench that places it simulates its extraction. The phase wires between the generator and the core keep their estimated loads in the cutwell schematic until the top cell is drawn. The conventional switch is a schematic with the kit's junction areas and estimated wire loads. The view column says which netlist each figure comes from. The specification sets the VGS spread, the supply current, the ripple margin and the pedestal on schematic transistors. The first three are read from benches that place th_core, so on its extraction, which adds the drawn wiring to the same devices. The pedestal is a mismatch figure, and the extraction averages the kit's per-instance length and width offsets over single fingers and reads several times lower, so that row is judged on the schematic core, and the extracted core has a row of its own.
 
 | row | limit | tt | ss_cold | ff_hot | view |
 |---|---|---|---|---|---|
@@ -166,7 +166,7 @@ signoff renames a probe only on an instance of the drawn cell placed in the deck
 
 ### Rule checks of the project's own
 
-The specification asks for a script of the project's own for LU.b and for the space beside wide lines. The kit's deck implements LU.b as N+ active that does not touch the tie region grown by 20 um, so an N+ bar with one end 18 um and the other 25 um from the only tie passes there. scripts/lub_check.py measures the rule as stated: N+ active outside an n-well, less the substrate ties grown by 20 um, must be empty. It is tested on planted shapes (tests/test_lub.py) and `make lub` runs it on both drawn blocks in CI, where it found 53 N+ areas and 13 ties on th_core and 10 N+ areas and 6 ties on vb_generator and passed.
+The specification asks for a script of the project's own for LU.b and for the space beside wide lines. The kit's deck implements LU.b as N+ active that does not touch the tie region grown by 20 um, so an N+ bar with one end 18 um and the other 25 um from the only tie passes there. scripts/lub_check.py measures the rule as stated: N+ active outside an n-well, less the substrate ties grown by 20 um, must be empty. It is tested on planted shapes (tests/test_lub.py) and `make lub` runs it on the three drawn blocks in CI, where it found 53 N+ areas and 13 ties on th_core, 10 N+ areas and 6 ties on vb_generator and 84 N+ areas and 14 ties on clock_generator, and passed.
 
 The wide-line spacing rules are implemented in the kit's deck as the specification states them (width by opening, run by projection), so no script of the project's own repeats them. These lines of the DRC log of th_core (build/signoff/th_core/drc/back.log, from the run above) show that they ran:
 
@@ -184,7 +184,7 @@ The wide-line spacing rules are implemented in the kit's deck as the specificati
 2026-12-24 22:56:19 +0000: Memory Usage (403452K) : Executing rule TM2.bR
 ```
 
-The kit's antenna rules are not part of signoff's DRC, so `make antenna` (scripts/antenna_check.py) runs the kit's antenna deck (rule_decks/antenna.drc, on one thread) on th_core and vb_generator in CI and fails on any violation or on a report that is missing, garbled or unfinished (tests/test_antenna.py). Its first run on th_core found 72 Ant.b errors on 18 small gates of use_a, use_b, refb_a, refb_b and pd, with ratios from 223 to 294 against 200, because the long Metal4 phase straps met those gates at Metal4. Each strap now reaches its gates through a Metal5 jumper, and the run in CI found 0 violations on both blocks.
+The kit's antenna rules are not part of signoff's DRC, so `make antenna` (scripts/antenna_check.py) runs the kit's antenna deck (rule_decks/antenna.drc, on one thread) on th_core, vb_generator and clock_generator in CI and fails on any violation or on a report that is missing, garbled or unfinished (tests/test_antenna.py). Its first run on th_core found 72 Ant.b errors on 18 small gates of use_a, use_b, refb_a, refb_b and pd, with ratios from 223 to 294 against 200, because the long Metal4 phase straps met those gates at Metal4. Each strap now reaches its gates through a Metal5 jumper, and the run in CI found 0 violations on all three blocks.
 
 The deck's density rules apply to a filled chip and were not judged. One run of them on th_core found Activ at 1.4 %, Metal1 at 1.7 % and TopMetal2 at 0 %, far below their minimum densities, as expected of a block without fill.
 
@@ -278,7 +278,7 @@ The plots in doc/plots/ are drawn by `python3 scripts/plots.py --run SPEC --mode
 | pedestal_core | the same stimulus on the extracted th_core | offset_mv, gain |
 | stability | the VB generator's schematic (through the listed wrapper vb_generator_schematic) with the refresh load, Tian's probe between its ports loop_out and loop_in | phase_margin_deg, vb_v, dvb_dvdd_pct, psr37_db, psr111_db, psr185_db, idd_ua |
 | loop (signoff/vb_generator.toml) | the extracted VB generator alone, the stability bench's loop measurement and its vdd drive at 40 uA | phase_margin_deg, psr37_db, psr111_db, psr185_db |
-| clocks | the clock generator with its loads | nonoverlap_ns (p1 and p1e against p2), p1e_nonoverlap_ns, p1e_lead_min_ns, p1e_lead_max_ns, ref_margin_ns, iddclk_ua and the other margins |
+| clocks | the clock generator with its loads | nonoverlap_ns (p1 and p1e against p2), p1e_nonoverlap_ns, p1e_lead_min_ns, p1e_lead_max_ns, ref_margin_ns, refresh_handover_ns (one network's refresh end to the other's start), iddclk_ua and the other margins |
 | sampling_shift | two clock generators, one with 50 mVpp of square ripple on its vddclk on bin 119, each driving a sampling network through 100 ohm from a full-scale sine at fs/2 that crosses zero at every sampling instant, 16 instants | shift_ps, edge_shift_ps, resistance_shift_ps, p1e_ripple_mvpp |
 | clock_supply | benches/supply_ripple.sp with 50 mVpp of square ripple on vddclk on bin 119 and a quiet vdd: Cutwell on the rippled vddclk beside a copy on a quiet one, 64 held samples | spur_dbfs, floor_dbfs, quiet_dbfs, vb_ripple_mvpp |
 | switch | one bootstrap_switch and one conventional_switch from bench phases and a 0.78 V VB | ron_ohm, ron_conv_ohm, ron_ratio, stress_v, stress_bulk_v, idle_na |

@@ -158,6 +158,7 @@ Clock phases:
 | p1e lead over p1, shortest |  | >= 0.3 | 0.44 | 0.51 | 0.64 | ns | met | schematic | CI 5c96b39 |
 | p1e lead over p1, longest |  | <= 1 | 0.48 | 0.57 | 0.72 | ns | met | schematic | CI 5c96b39 |
 | Refresh to use margin | least gap between a network's refresh and use edges | >= 1 | 3.22 | 5.13 | 9.70 | ns | met | schematic | CI 5c96b39 |
+| Refresh handover | least gap from one network's refresh end to the other's start | >= 0.2 |  |  |  | ns | no figure |  |  |
 | Sampling instant shift | 50 mVpp square ripple on vddclk at 37.19 MHz, 16 samples | <= 5 |  |  |  | ps | no figure |  |  |
 | Shift of p1e's fall | as above |  |  |  |  | ps | no figure |  |  |
 | Shift from Mb's on-resistance | as above |  |  |  |  | ps | no figure |  |  |
