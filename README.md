@@ -288,7 +288,7 @@ The plots in doc/plots/ are drawn by `python3 scripts/plots.py --run SPEC --mode
 | flow (command, once) | cutwell_seq through the stock OpenROAD flow and the kit's DRC deck | setup_slack_ns, hold_slack_ns, violations |
 | core (signoff/th_core.toml) | the extracted th_core alone from bench phases and a 0.78 V VB, a 20 mV step held by each network | gain, gain_a, gain_b, offset_mv |
 | generator (signoff/clock_generator.toml) | the extracted clock generator alone, p1e, p2 and p2b loaded by the sampling network's switch transistors and the switch phases by capacitors | nonoverlap_ns |
-| vloc (signoff/clock_generator.toml) | the extracted clock generator alone with clk and run high, a small signal on vddclk at 37.19 MHz | rejection_db |
+| vloc (signoff/clock_generator.toml) | the extracted clock generator alone, vddclk ramped from zero with clk and run, then a 10 mVpp sine on vddclk at 37.19 MHz, vloc's peak-to-peak over vddclk's from 700 ns to 900 ns | rejection_db |
 
 The ripple spur is read from the difference of each circuit and its quiet copy, which share every timestep. The difference holds what the ripple added and cancels what both copies share, which is mostly the sampling-instant error of the shared clock edges (quiet_dbfs, near -98 dBFS on every bin). floor_dbfs is the largest bin of the same difference where no ripple product lands, and the bench fails when it is not 10 dB below spur_dbfs. The spectrum script refuses a bin plan in which a ripple product lands on DC, fs/2, fs/2 - fin, fin or its neighbours, or a harmonic of the input up to the 7th. The ripple deck takes steps of up to 0.5 ns, which moved no figure at tt against 0.2 ns (doc/failures.rst).
 
