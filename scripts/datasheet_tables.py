@@ -295,8 +295,10 @@ def table_lines(lines, records, rows):
         worst = worst_by_corner(own, lower, upper, direction)
         values = [worst[corner] for corner in CORNERS if corner in worst]
         typical = number_text(worst["tt"], decimals) if "tt" in worst else ""
-        low = number_text(min(values), decimals) if len(values) > 1 else ""
-        high = number_text(max(values), decimals) if len(values) > 1 else ""
+        # A row set at one corner other than tt shows its figure as both min and max.
+        spread = len(values) > 1 or (values and "tt" not in worst)
+        low = number_text(min(values), decimals) if spread else ""
+        high = number_text(max(values), decimals) if spread else ""
         views = ", ".join(sorted({record["view"] for record in own}))
         runs = ", ".join(sorted({record["run"] for record in own}))
         out.append(f"| {label} | {condition} | {limit_text(lower, upper, corners)} | {low} | {typical} | {high} | {unit} | "

@@ -80,6 +80,13 @@ def test_line_of_a_typical_row_and_of_a_row_with_no_figure(rows):
     assert line[7] == "no figure"
 
 
+def test_line_of_a_row_set_at_one_other_corner(rows):
+    print("a row set at ss_cold alone shows its figure as both min and max, and no typ")
+    found = [record("clock_supply_spur", "ss_cold vddclk_ripple=0.05", -80.7456)]
+    line = cells(tables.table_lines([("spur", "", "clock_supply_spur", 1)], found, rows)[2])
+    assert line[2:8] == ["<= -72, ss_cold", "-80.7", "", "-80.7", "dBFS", "met"]
+
+
 def test_line_of_two_rows_sharing_a_figure(rows):
     print("the on-resistance ratio takes its lower and upper limit from two rows")
     found = [record("conventional_ron_match_low", "tt", 1.15)]

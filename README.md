@@ -27,17 +27,17 @@ The core th_core (both switch halves and the sampling network) is drawn, and eve
 
 | row | limit | tt | ss_cold | ff_hot | view |
 |---|---|---|---|---|---|
-| function_tt: error_pct | at most 0.5 % FS, tt | 0.0003 | | | extracted th_core and vb_generator in the whole circuit, sequencer in d_cosim |
-| function: error_pct | at most 0.5 % FS | 0.0003 | 0.0006 | 0.0027 | extracted th_core and vb_generator in the whole circuit, sequencer in d_cosim |
-| function_gain: gain | at least 0.6 | 0.650 | 0.652 | 0.648 | extracted th_core and vb_generator in the whole circuit, sequencer in d_cosim |
-| startup: startup_us | at most 2 us | 1.29 | 1.40 | 1.19 | extracted th_core and vb_generator in the whole circuit, sequencer in d_cosim |
-| sfdr: sfdr_dbc | at least 66 dBc, extracted | 96.1 | 86.6 | 85.1 | extracted th_core and vb_generator |
-| sfdr_70 (stretch): sfdr_dbc | at least 70 dBc, tt | 96.1 | | | extracted th_core and vb_generator |
-| supply_current: supply_ua | at most 250 uA, tt | 101.6 | | | extracted th_core and vb_generator in the whole circuit |
-| ripple_spur: spur_dbfs | at most -72 dBFS, extracted | -114.2 | -113.5 | -113.5 | extracted th_core and vb_generator |
-| ripple_margin: margin_db | at least 10 dB | 35.3 | 41.7 | 29.0 | extracted th_core and vb_generator against the conventional schematic |
-| model_agreement: model_error_db | at most 3 dB | 0.62 | 0.56 | 0.80 | model against the extracted th_core and vb_generator |
-| vgs_spread: spread_mv | at most 40 mV | 20.5 | 17.7 | 24.4 | extracted th_core and vb_generator |
+| function_tt: error_pct | at most 0.5 % FS, tt | 0.0005 | | | extracted th_core, vb_generator and clock_generator in the whole circuit, sequencer in d_cosim |
+| function: error_pct | at most 0.5 % FS | 0.0005 | 0.0008 | 0.0024 | extracted th_core, vb_generator and clock_generator in the whole circuit, sequencer in d_cosim |
+| function_gain: gain | at least 0.6 | 0.650 | 0.652 | 0.648 | extracted th_core, vb_generator and clock_generator in the whole circuit, sequencer in d_cosim |
+| startup: startup_us | at most 2 us | 1.29 | 1.40 | 1.19 | extracted th_core, vb_generator and clock_generator in the whole circuit, sequencer in d_cosim |
+| sfdr: sfdr_dbc | at least 66 dBc, extracted | 93.5 | 88.7 | 86.1 | extracted th_core, vb_generator and clock_generator |
+| sfdr_70 (stretch): sfdr_dbc | at least 70 dBc, tt | 93.5 | | | extracted th_core, vb_generator and clock_generator |
+| supply_current: supply_ua | at most 250 uA, tt | 111.5 | | | extracted th_core, vb_generator and clock_generator in the whole circuit |
+| ripple_spur: spur_dbfs | at most -72 dBFS, extracted | -114.1 | -113.2 | -113.5 | extracted th_core, vb_generator and clock_generator |
+| ripple_margin: margin_db | at least 10 dB | 35.2 | 41.4 | 29.0 | extracted th_core, vb_generator and clock_generator against the conventional schematic |
+| model_agreement: model_error_db | at most 3 dB | 0.68 | 0.88 | 0.79 | model against the extracted th_core, vb_generator and clock_generator |
+| vgs_spread: spread_mv | at most 40 mV | 20.7 | 17.9 | 24.4 | extracted th_core, vb_generator and clock_generator |
 | pedestal_sigma: offset_mv, sigma of 30 | at most 1 mV | 0.161 | 0.107 | 0.229 | schematic core, extracted vb_generator |
 | vb_phase_margin: phase_margin_deg, worst of 0, 10, 40 uA | at least 55 deg | 70.2 | 71.6 | 68.7 | schematic generator |
 | sndr_model (stretch): sndr_db, kT/C noise estimated | at least 64 dB, tt | 67.2 (estimate) | | | model |
@@ -53,27 +53,34 @@ Rows of the project's own:
 | core_gain: gain (signoff/th_core.toml) | at least 0.6 | 0.650 | 0.651 | 0.648 | extracted th_core |
 | loop_margin: phase_margin_deg at 40 uA (signoff/vb_generator.toml) | at least 55 deg | 62.9 | 65.5 | 60.2 | extracted vb_generator |
 | psr37: psr37_db at 40 uA (signoff/vb_generator.toml) | at most -35.9 dB | -37.0 | -36.1 | -37.2 | extracted vb_generator |
+| nonoverlap: nonoverlap_ns (signoff/clock_generator.toml) | at least 0.5 ns | 4.78 | 8.03 | 3.25 | extracted clock_generator |
+| vloc_rejection: rejection_db (signoff/clock_generator.toml) | at most -21 dB | -22.9 | -22.8 | -22.2 | extracted clock_generator |
 | pedestal_sigma_extracted: offset_mv, sigma of 30 | at most 1 mV, tt | 0.0526 | | | extracted th_core and vb_generator |
-| switch_turn_on: turn_on_ns | at most 5 ns | 7.52 (missed) | 7.49 (missed) | 1000 (missed, VGS below 0.6 V) | extracted th_core and vb_generator |
-| startup_spread: startup_us, 2 samples | 0.6 us to 1.75 us, ss_cold | | 1.347 to 1.397 | | extracted th_core and vb_generator in the whole circuit |
-| startup_vb: vb_v, 2 samples | 0.65 V to 1.03 V, ss_cold | | 0.834 to 0.834 | | extracted th_core and vb_generator in the whole circuit |
-| startup_refreshes: refreshes, 2 samples | at least 10, ss_cold | | 20 | | extracted th_core and vb_generator in the whole circuit |
-| clock_nonoverlap: nonoverlap_ns | at least 0.5 ns | 3.41 | 6.55 | 2.07 | schematic |
-| clock_p1e_lead_min, clock_p1e_lead_max | 0.3 ns to 1 ns | 0.51 to 0.57 | 0.64 to 0.72 | 0.44 to 0.48 | schematic |
-| clock_refresh_margin: ref_margin_ns | at least 1 ns | 5.13 | 9.70 | 3.22 | schematic |
+| switch_turn_on: turn_on_ns | at most 5 ns | 7.62 (missed) | 7.51 (missed) | 1000 (missed, VGS below 0.6 V) | extracted th_core, vb_generator and clock_generator |
+| startup_spread: startup_us, 2 samples | 0.6 us to 1.75 us, ss_cold | | 1.400 to 1.400 | | extracted th_core, vb_generator and clock_generator in the whole circuit |
+| startup_vb: vb_v, 2 samples | 0.65 V to 1.03 V, ss_cold | | 0.834 to 0.834 | | extracted th_core, vb_generator and clock_generator in the whole circuit |
+| startup_refreshes: refreshes, 2 samples | at least 10, ss_cold | | 20 | | extracted th_core, vb_generator and clock_generator in the whole circuit |
+| clock_nonoverlap: nonoverlap_ns, p1 and p1e against p2 | at least 0.5 ns | 4.78 | 8.03 | 3.25 | extracted clock_generator |
+| clock_p1e_lead_min, clock_p1e_lead_max | 0.3 ns to 1 ns | 0.49 to 0.57 | 0.71 to 0.89 | 0.37 to 0.41 | extracted clock_generator |
+| clock_refresh_margin: ref_margin_ns | at least 1 ns | 8.19 | 14.32 | 5.43 | extracted clock_generator |
+| clock_refresh_handover: refresh_handover_ns | at least 0.2 ns | 0.42 | 0.72 | 0.29 | extracted clock_generator |
+| sampling_shift: shift_ps | at most 5 ps | 0.83 | 1.00 | 0.60 | extracted clock_generator, schematic sampling network |
+| clock_supply_spur: spur_dbfs, 50 mVpp on vddclk | at most -72 dBFS, ss_cold | | -80.7 | | extracted th_core, vb_generator and clock_generator |
 | vb_supply_slope: dvb_dvdd_pct, worst of 0, 10, 40 uA | at most 2 % | 0.21 | 0.32 | 0.20 | schematic generator |
-| vb_ripple: vb_ripple_mvpp | at most 2 mV | 1.22 | 1.30 | 1.22 | extracted th_core and vb_generator |
-| circuit_stress, circuit_stress_ff_hot: stress_v of the P half, whole circuit | at most 1.32 V | 1.291 | 1.282 | 1.403 (missed) | schematic blocks, extracted vb_generator |
-| circuit_idle_current: idle_na, whole circuit | at most 1 nA | 0.0147 | 0.00006 | 0.878 | schematic blocks, extracted vb_generator |
+| vb_ripple: vb_ripple_mvpp | at most 2 mV | 1.26 | 1.33 | 1.25 | extracted th_core, vb_generator and clock_generator |
+| circuit_stress, circuit_stress_ff_hot: stress_v of the P half, whole circuit | at most 1.32 V | 1.290 | 1.282 | 1.384 (missed) | schematic switches, extracted vb_generator and clock_generator |
+| circuit_idle_current: idle_na, whole circuit | at most 1 nA | 0.0153 | 0.00007 | 0.897 | schematic switches, extracted vb_generator and clock_generator |
 | switch_stress, switch_stress_ff_hot: stress_v | at most 1.32 V | 1.255 | 1.298 | 1.359 (missed) | schematic |
 | switch_idle_current: idle_na | at most 1 nA | 0.0106 | 0.00001 | 0.771 | schematic |
 | conventional_ron_match: ron_ratio | 0.9 to 1.1, tt | 1.084 | | | schematic |
 
-Every figure in these tables comes from one run of `.ci/run` on a clean clone of commit 5c96b39 (a second clean-clone run, of e653c10, which changed only documents, gave every figure again), which ran `signoff run` on signoff/cutwell.toml (tt: 1.2 V, 27 C; ss_cold: ss, 1.08 V, -40 C, wcs passives; ff_hot: ff, 1.32 V, 85 C, bcs passives), signoff/th_core.toml and signoff/vb_generator.toml. The first ended SIGNOFF OPEN with every failed item on the pending list, and the other two SIGNOFF PASS. signoff's values.csv labels the cutwell rows "schematic" whenever any cell of a bench is a schematic, so the view column above names the extracted cells. The pedestal rows are the sigma of 30 fixed-seed mismatch samples. The stress rows at tt and ss_cold gate CI. The three rows that are missed (switch_turn_on and the two stress rows at ff_hot) stand as out of reach, each with three recorded attempts (doc/attempts/). The sequencer's rows run once, on the RTL and on the routed block.
+Every figure in these tables comes from one run of `.ci/run` on a clean clone of commit aa17abb, which ran `signoff run` on signoff/clock_generator.toml, signoff/cutwell.toml (tt: 1.2 V, 27 C; ss_cold: ss, 1.08 V, -40 C, wcs passives; ff_hot: ff, 1.32 V, 85 C, bcs passives), signoff/th_core.toml and signoff/vb_generator.toml. cutwell.toml ended SIGNOFF OPEN with every failed item on the pending list, and the other three SIGNOFF PASS. signoff's values.csv labels the cutwell rows "schematic" whenever any cell of a bench is a schematic, so the view column above names the extracted cells. The pedestal rows are the sigma of 30 fixed-seed mismatch samples. The stress rows at tt and ss_cold gate CI. The three rows that are missed (switch_turn_on and the two stress rows at ff_hot) stand as out of reach, each with three recorded attempts (doc/attempts/). The sequencer's rows run once, on the RTL and on the routed block. Against the run of 5c96b39, whose figures these tables gave before, the clock generator is drawn and its sampling edge runs from vloc: the supply current rose from 101.6 uA to 111.5 uA, most of it the generator's (iddclk_ua 74.9 uA at tt in the clocks bench), SFDR at tt fell from 96.1 dBc to 93.5 dBc and rose at ss_cold and ff_hot, and circuit_stress at ff_hot fell from 1.403 V to 1.384 V, which is still missed.
 
 The drawn core measures 198.0 um by 104.4 um (20671 um2, th_core.area_um2), and the extraction adds 928.9 fF of wiring capacitance (th_core.wiring_fF), both from the run above. The drawn VB generator measures 205.4 um by 174.4 um (35822 um2), most of it the 30 pF of VB decoupling and the 7 pF lag capacitor, and its extraction adds 652.8 fF (vb_generator.wiring_fF), 234.7 fF of it between the lag capacitor's bottom plate and the vdd shield under it. Its mirrors (the nb and pb mirrors, and M2 against the compensation diode Mw) are interdigitated with dummies at their ends, and M1 sits in an n-well of its own on VB. The lag capacitor's bottom plate (w) must follow vdd, so it lies over a vdd shield, Metal4 under its lower 40 um and Metal2 under the rest, with a vdd strip on Metal5 between it and the decoupling plates, and M2's gate (loop_in) runs on the top track beside loop_out, away from vref. The shield's share on Metal4 sets w's capacitance to vdd, which rejects ripple and costs phase margin, and doc/failures.rst gives the three layouts that were tried.
 
-The generator's own rows read as follows in the run above, where signoff/vb_generator.toml ended SIGNOFF PASS. The schematic column is the stability bench of signoff/cutwell.toml at tt and 40 uA in the same run, which makes the same measurement on the generator's schematic.
+The drawn clock generator (layout/clock_generator.py) measures 139.7 um by 102.8 um (14365 um2, clock_generator.area_um2), and its extraction adds 567.8 fF of wiring capacitance (clock_generator.wiring_fF) on 232 transistors, the schematic's 208 with their fingers apart. Its gates stand in two rows between vddclk and vss rails, the timing row (clock and run buffers, the ramp drivers, the toggle flip-flop and the delay taps over their capacitors) and the driver row, with p1e's four stages at the driver row's left end in an n-well of their own on vloc. The fourteen rsil segments of vloc's filter and the four segments of the two ramps lie side by side in one bank of equal 40.7 um segments, the two ramp capacitors are equal squares side by side, each delay tap's two capacitors sit in the slot under it, and vloc's two 3.75 pF MIMs fill the left edge. Every port leaves on Metal4 at the top edge, which faces the core.
+
+The generators' own rows read as follows in the run above, where signoff/vb_generator.toml and signoff/clock_generator.toml ended SIGNOFF PASS. The schematic column is the stability bench of signoff/cutwell.toml at tt and 40 uA in the same run, which makes the same measurement on the VB generator's schematic.
 
 | row (signoff/vb_generator.toml) | limit | tt | ss_cold | ff_hot | schematic, tt |
 |---|---|---|---|---|---|
@@ -84,9 +91,11 @@ The generator's own rows read as follows in the run above, where signoff/vb_gene
 
 ![Layout of vb_generator](doc/plots/vb_generator_layout.png)
 
+![Layout of clock_generator](doc/plots/clock_generator_layout.png)
+
 ### Comparison with the conventional switch
 
-The conventional switch's own ripple spur is -79.0 dBFS at tt, -71.7 dBFS at ss_cold and -84.5 dBFS at ff_hot, and its VGS in track is 1.15 V at tt against Cutwell's 0.72 V (switch bench of the run above). Its phase drivers, hold-off NOR and pull-down cascode run on vddclk, as Cutwell's do, so the two circuits differ only in where the boost capacitor recharges from. Before that change the conventional switch's logic ran on vdd, and the margin read 35.5 dB, 41.9 dB and 29.8 dB at tt, ss_cold and ff_hot (clean-clone run of 0a7e62d, schematic core). With the logic on vddclk it read 37.1 dB, 43.3 dB and 31.3 dB on the schematic core, and 35.1 dB, 41.5 dB and 29.0 dB on the extracted core in the clean-clone run of 999b522 (35.3 dB, 41.7 dB and 29.0 dB in the run above, with the VB generator's extraction).
+The conventional switch's own ripple spur is -79.0 dBFS at tt, -71.8 dBFS at ss_cold and -84.5 dBFS at ff_hot, and its VGS in track is 1.15 V at tt against Cutwell's 0.72 V (switch bench of the run above). Its phase drivers, hold-off NOR and pull-down cascode run on vddclk, as Cutwell's do, so the two circuits differ only in where the boost capacitor recharges from. Before that change the conventional switch's logic ran on vdd, and the margin read 35.5 dB, 41.9 dB and 29.8 dB at tt, ss_cold and ff_hot (clean-clone run of 0a7e62d, schematic core). With the logic on vddclk it read 37.1 dB, 43.3 dB and 31.3 dB on the schematic core, and 35.1 dB, 41.5 dB and 29.0 dB on the extracted core in the clean-clone run of 999b522 (35.2 dB, 41.4 dB and 29.0 dB in the run above, with the VB and clock generators' extractions).
 
 ### SFDR against the simulator's floor
 
@@ -106,17 +115,17 @@ The 6.9 ps that -72 dBFS allows at bin 29 (a shift of ±Δ on a full-scale sine 
 | p1e's edge | the rest | the path from clk to p1e is four stages, all on vloc |
 | Mb's on-resistance | at most 1.5 ps | p1e's level ripple of about 4.4 mVpp at ss_cold, from vloc |
 
-The last two have opposite signs: a higher vloc makes the edge earlier and lowers Mb's resistance, so that the held charge lags the input less. The sampling_shift bench places two copies of the clock generator, one with 50 mVpp of square ripple (1 ns edges) on its vddclk on bin 119 and one on a quiet vddclk, with clk and run from shared sources through separate 50 ohm resistors. Each copy drives a sampling network whose input plates follow the same full-scale sine through 100 ohm, about the 50 ohm source and Ms. The sine runs at fs/2 with a zero crossing at every sampling instant, where it slews 28 mV/ns. The bench reads, at 16 instants from 250 ns on, the difference of the two copies' outputs over the quiet output's slope in the nanosecond after the instant, which counts the edge and Mb's on-resistance together, and prints the largest (shift_ps), the shift of p1e's fall (edge_shift_ps), what the edge does not explain (resistance_shift_ps) and p1e's level ripple a nanosecond before its fall (p1e_ripple_mvpp). On the drawn generator at commit 273e717 it read:
+The last two have opposite signs: a higher vloc makes the edge earlier and lowers Mb's resistance, so that the held charge lags the input less. The sampling_shift bench places two copies of the clock generator, one with 50 mVpp of square ripple (1 ns edges) on its vddclk on bin 119 and one on a quiet vddclk, with clk and run from shared sources through separate 50 ohm resistors. Each copy drives a sampling network whose input plates follow the same full-scale sine through 100 ohm, about the 50 ohm source and Ms. The sine runs at fs/2 with a zero crossing at every sampling instant, where it slews 28 mV/ns. The bench reads, at 16 instants from 250 ns on, the difference of the two copies' outputs over the quiet output's slope in the nanosecond after the instant, which counts the edge and Mb's on-resistance together, and prints the largest (shift_ps), the shift of p1e's fall (edge_shift_ps), what the edge does not explain (resistance_shift_ps) and p1e's level ripple a nanosecond before its fall (p1e_ripple_mvpp). On the drawn generator it read, in the run above:
 
 | corner | shift_ps | edge_shift_ps | resistance_shift_ps | p1e_ripple_mvpp |
 |---|---|---|---|---|
-| tt | 0.79 | 1.32 | 0.63 | 4.9 |
-| ss_cold | 0.79 | 3.47 | 2.68 | 4.8 |
-| ff_hot | 0.58 | 0.75 | 0.31 | 5.5 |
+| tt | 0.83 | 1.37 | 0.63 | 4.9 |
+| ss_cold | 1.00 | 3.50 | 2.80 | 4.8 |
+| ff_hot | 0.60 | 0.76 | 0.33 | 5.5 |
 
 At ss_cold the on-resistance part is above its share, because p1e's level carries 4.8 mVpp, and it cancels most of the edge's part. The row sampling_shift holds the effective shift to 5 ps at every corner.
 
-The clock_supply bench is the supply ripple testbench (benches/supply_ripple.sp) with 50 mVpp on vddclk and a quiet vdd, so that a Cutwell copy on the rippled vddclk sits beside one on a quiet vddclk, with the ripple bench's spur code and floor check. A run costs 30 to 55 core-minutes, so CI runs it at ss_cold alone, where `make clock-supply`, which runs it at the three corners, finds the spur highest.
+The clock_supply bench is the supply ripple testbench (benches/supply_ripple.sp) with 50 mVpp on vddclk and a quiet vdd, so that a Cutwell copy on the rippled vddclk sits beside one on a quiet vddclk, with the ripple bench's spur code and floor check. A run costs 30 to 55 core-minutes (47.6 in the run above), so CI runs it at ss_cold alone, where `make clock-supply`, which runs it at the three corners, finds the spur highest: -93.1 dBFS, -80.8 dBFS and -95.2 dBFS at tt, ss_cold and ff_hot at commit 273e717 (doc/attempts/clock_supply_spur_2.rst). CI read -80.7 dBFS at ss_cold in the run above, with the floor at -99.5 dBFS.
 ### Pedestal on the schematic and on the drawn core
 
 The specification sets the pedestal row on schematic transistors, and it is judged there. The pedestal bench places both bootstrap_switch halves and the sampling network from their schematics, joined as th_core joins them, with its phases from bench sources through real impedances and edges and no start-up. VB comes from the VB generator's extraction, settled in the operating point, and is common to both halves, so a mismatch inside the generator moves both halves' gate drive alike and, to first order, adds no differential offset of its own. The pedestal_core bench runs the same stimulus on the extracted th_core, for the row pedestal_sigma_extracted at tt.
@@ -134,9 +143,9 @@ The offsets therefore set nearly all of the schematic's sigma. The whole-circuit
 
 The vgs bench also times the switch's turn-on in every measured track: from use's rise until VGS comes within 5 mV of its value 0.5 ns before use falls and stays there (turn_on_ns). A track whose VGS never gets there, or ends below 0.6 V, reads 1000 ns, so that a switch that never turns on fails. turn_on_band_ns is the same time without the 0.6 V floor.
 
-At ss_cold the switch used to take 11.46 ns, because the hold-off NOR read the local boosted node through a clip that stops a threshold below vddclk and released the bottom plate late. Its NMOS on that input is now 2 um, which also took the VGS spread at ss_cold from 38.8 mV to 18.4 mV. The row (switch_turn_on, at most 5 ns) is still missed at every corner: 7.52 ns at tt, 7.49 ns at ss_cold, and 1000 ns at ff_hot, where VGS ends near 0.6 V, on some tracks below the 0.6 V floor, and reaches its band after 8.01 ns. What is left is the use switch XMU charging the gate node with a time constant near 1 ns, and XMU's width at its 0.5 um length is held by the 1 nA idle-current row at ff_hot. doc/attempts/ holds the three attempts, and the row stands as out of reach.
+At ss_cold the switch used to take 11.46 ns, because the hold-off NOR read the local boosted node through a clip that stops a threshold below vddclk and released the bottom plate late. Its NMOS on that input is now 2 um, which also took the VGS spread at ss_cold from 38.8 mV to 18.4 mV. The row (switch_turn_on, at most 5 ns) is still missed at every corner: 7.62 ns at tt, 7.51 ns at ss_cold, and 1000 ns at ff_hot, where VGS ends near 0.6 V, on some tracks below the 0.6 V floor, and reaches its band after 8.07 ns (run above). What is left is the use switch XMU charging the gate node with a time constant near 1 ns, and XMU's width at its 0.5 um length is held by the 1 nA idle-current row at ff_hot. doc/attempts/ holds the three attempts, and the row stands as out of reach.
 
-The VGS spread at ff_hot read 25.3 mV against the design's 25 mV aim, 23.0 mV of it from the input level. The boosted node shares charge with about 90 fF of capacitance that does not follow the input, against C_X, which the MIM's bcs corner makes 0.9 times its typical value at ff_hot. Each C_X is now 38.1 um by 36.5 um (2.09 pF) in place of 36.5 um square, and the spread reads 20.5 mV, 17.7 mV and 24.4 mV at tt, ss_cold and ff_hot in the run above (doc/attempts/vgs_spread_1.rst). `make vgs-nodes CORNER=ff_hot` prints what C_X gives up in each track.
+The VGS spread at ff_hot read 25.3 mV against the design's 25 mV aim, 23.0 mV of it from the input level. The boosted node shares charge with about 90 fF of capacitance that does not follow the input, against C_X, which the MIM's bcs corner makes 0.9 times its typical value at ff_hot. Each C_X is now 38.1 um by 36.5 um (2.09 pF) in place of 36.5 um square, and the spread read 20.5 mV, 17.7 mV and 24.4 mV at tt, ss_cold and ff_hot in the clean-clone run of 5c96b39 (doc/attempts/vgs_spread_1.rst), and 20.7 mV, 17.9 mV and 24.4 mV in the run above, with the drawn clock generator. `make vgs-nodes CORNER=ff_hot` prints what C_X gives up in each track.
 
 ### Start-up under mismatch
 
@@ -190,33 +199,58 @@ The deck's density rules apply to a filled chip and were not judged. One run of 
 
 ## CPU time
 
-CI's limit is 120 minutes, and a later machine may have only 2 cores, so the whole of `.ci/run` must stay under 200 core-minutes. `.ci/run` prints its wall and CPU time at the end, and `python3 scripts/bench_times.py build/signoff/*/spec` tables each bench's run time, summed over its runs (each run is one ngspice thread, or one OpenROAD thread, so its time is its CPU time). The clean-clone run of e653c10, with nothing else running, took 33 min 25 s of wall time and 208.9 core-minutes on 8 cores, as `.ci/run` printed it, 8.9 core-minutes over the budget. The clean-clone run of 5c96b39 an hour before, whose benches and figures are the same (only documents changed in between, and every figure came out equal), took 39 min 26 s and 257.7 core-minutes.
+The specification aims CI at 30 minutes on its 8 cores, and its hard limit is 120 minutes. `.ci/run` prints its wall and CPU time at the end, and `python3 scripts/bench_times.py build/signoff/*/spec` tables each bench's run time, summed over its runs (each run is one ngspice thread, or one OpenROAD thread, so its time is its CPU time), with the transient's accepted and rejected timepoints, Newton iterations and CPU seconds for the decks that print them through ngspice's rusage (function, sfdr, ripple and vgs). The run times are read from each run folder's first and last files, so they include any wait for a free core.
 
-| configuration | bench | runs | minutes, run of e653c10 | run of 5c96b39 | run of 1dad03b |
-|---|---|---|---|---|---|
-| cutwell | function | 3 | 32.8 | 42.0 | 31.9 |
-| cutwell | sfdr | 3 | 31.1 | 39.2 | 28.6 |
-| cutwell | ripple (transistor deck, block runs and model) | 3 | 71.6 | 86.6 | 71.4 |
-| cutwell | model | 1 | 1.1 | 1.5 | 1.0 |
-| cutwell | vgs | 3 | 21.4 | 26.9 | 21.3 |
-| cutwell | pedestal (schematic core) | 90 | 11.6 | 13.6 | 9.8 |
-| cutwell | pedestal_core (extracted core, tt) | 30 | 5.1 | 8.0 | 4.6 |
-| cutwell | stress | 3 | 15.2 | 17.1 | 16.9 |
-| cutwell | startup (two samples at ss_cold) | 2 | 12.1 | 13.2 | 11.4 |
-| cutwell | clocks | 3 | 2.4 | 4.1 | 2.6 |
-| cutwell | stability | 9 | 0.1 | 0.1 | 0.1 |
-| cutwell | switch | 3 | 0.4 | 0.6 | 0.4 |
-| cutwell | logic | 1 | 0.0 | 0.0 | 0.0 |
-| cutwell | flow | 1 | 1.3 | 1.7 | 1.4 |
-| th_core | core | 3 | 1.1 | 1.2 | 1.4 |
-| vb_generator | loop | 3 | 0.1 | 0.1 | 0.0 |
-| | all benches | | 207.3 | 255.9 | 202.9 |
+The budget for this state of the design was the CPU time of the clean-clone run of 00a2d11, 260.5 core-minutes (40 min 38 s of wall time), with the clock generator drawn and the rows sampling_shift and clock_supply_spur added, so that what they cost would be paid for by cost that buys no accuracy. It is missed. The clean-clone run of aa17abb, the run that the Results give, took 75 min 28 s of wall time and 344.2 core-minutes, as `.ci/run` printed it, which bounds the wall time from below at 43.0 minutes on 8 cores against the aim of 30. Its clock_supply run started 28 minutes into CI and ended it alone, after 47.6 minutes. Nothing else ran on the machine but two runs of the sfdr deck beside that last run.
 
-The run times are read from each run folder's first and last files, so they include any wait for a free core. Since the run of 1dad03b, every bench that places the VB generator simulates its extraction, which holds 65 transistors where the schematic holds 23, and the stress deck ends at 2.07 us in place of 2.6 us. Nothing else changed the decks' work much: the sfdr, function and vgs decks took the same number of timepoints as in that run to within 0.1 % (the sfdr deck 48877 at tt against 48856), and the ripple deck up to 0.6 % fewer. The generator's extraction costs about a tenth more in each bench that places it and a third more in the pedestal benches, and the shorter stress deck saved about a tenth of that bench.
+| configuration | bench | runs | minutes | accepted timepoints | rejected | iterations | transient CPU s | minutes, run of e653c10 |
+|---|---|---|---|---|---|---|---|---|
+| clock_generator | generator | 3 | 2.1 |  |  |  |  |  |
+| clock_generator | vloc | 3 | 1.2 |  |  |  |  |  |
+| cutwell | function | 3 | 46.2 | 157707 | 69605 | 845221 | 2750 | 32.8 |
+| cutwell | sfdr | 3 | 44.1 | 144932 | 64314 | 777434 | 2605 | 31.1 |
+| cutwell | ripple (transistor deck, block runs and model) | 3 | 92.3 | 159801 | 64784 | 827046 | 4968 | 71.6 |
+| cutwell | model | 1 | 1.3 |  |  |  |  | 1.1 |
+| cutwell | vgs | 3 | 30.1 | 99942 | 44079 | 535173 | 1778 | 21.4 |
+| cutwell | pedestal (schematic core) | 90 | 12.3 |  |  |  |  | 11.6 |
+| cutwell | pedestal_core (extracted core, tt) | 30 | 5.8 |  |  |  |  | 5.1 |
+| cutwell | stress | 3 | 20.2 |  |  |  |  | 15.2 |
+| cutwell | startup (two samples at ss_cold) | 2 | 16.1 |  |  |  |  | 12.1 |
+| cutwell | clocks | 3 | 3.6 |  |  |  |  | 2.4 |
+| cutwell | sampling_shift | 3 | 16.2 |  |  |  |  | new |
+| cutwell | clock_supply (ss_cold) | 1 | 47.6 |  |  |  |  | new |
+| cutwell | stability | 9 | 0.1 |  |  |  |  | 0.1 |
+| cutwell | switch | 3 | 0.4 |  |  |  |  | 0.4 |
+| cutwell | logic | 1 | 0.0 |  |  |  |  | 0.0 |
+| cutwell | flow | 1 | 1.4 |  |  |  |  | 1.3 |
+| th_core | core | 3 | 1.0 |  |  |  |  | 1.1 |
+| vb_generator | loop | 3 | 0.1 |  |  |  |  | 0.1 |
+| | all benches | | 342.2 | | | | | 207.3 |
 
-The machine's speed moves by more than the change between commits. The clocks bench, whose deck and blocks have not changed since 1dad03b, took 2.4, 4.1 and 2.6 core-minutes in the three runs, and the same deck at tt took 50.7 s of CPU when run alone and 54 s to 61 s as one of eight copies run at once, so running eight at a time explains little of that spread.
+The counts are summed over the three corners. The run of e653c10 is the budget's predecessor in the README, with the VB generator drawn and the clock generator a schematic; the run of 00a2d11 that set the budget gave no table here.
 
-The locked rows' benches alone (function, sfdr, ripple, vgs, pedestal and model) took 169.6 core-minutes in the run of e653c10, and the project's own rows and the checks the rest. Two changes of the simulator's settings were tried on the sfdr deck of the run of 1dad03b at tt and not taken. Trapezoidal integration took 29 % fewer timepoints (34783 against 48856), but raised the largest bin that is no harmonic from -103.7 dBc to -99.3 dBc and the A/B image bin from -121.1 dBc to -104.3 dBc, so it would buy time with the accuracy that the spectral rows rely on. KLU took the same time as the default, which it already is in ngspice 45. What gave way in earlier runs stands: the start-up samples run at ss_cold alone and two of them, the extracted core's pedestal row runs at tt alone, and the long records stay make targets.
+Where the time went, against the design of 00a2d11:
+- Every whole-circuit bench simulates the clock generator's extraction, 232 transistors (its schematic's 208, with their fingers apart) and 1068 wiring capacitors, where the schematic of 00a2d11 placed 200 transistors and no wiring. The function, sfdr, ripple and vgs decks take about 1 % fewer timepoints and 3 % to 4 % fewer iterations than before, and each iteration costs more. At tt:
+
+| deck at tt | design of 00a2d11: accepted, rejected, iterations | transient CPU s | run of aa17abb: accepted, rejected, iterations | transient CPU s |
+|---|---|---|---|---|
+| function | 53016, 24002, 292222 | 568 | 52640, 23196, 281000 | 876 |
+| sfdr | 48877, 22150, 268932 | 527 | 48381, 21316, 258200 | 836 |
+| ripple (transistor deck) | 54190, 21767, 284033 | 1063 | 53508, 21526, 275973 | 1678 |
+| vgs | 33605, 15111, 185266 | 404 | 33301, 14566, 177468 | 587 |
+
+  The first columns are the measurements at feaade6, made with at most three runs at a time. CI runs eight at once, which cost 6 % to 20 % more CPU per run than one run alone in an earlier measurement of the clocks deck. Allowing 14 % for that, the rest of the rise, 27 % (vgs) to 39 % (sfdr and ripple), comes from the generator: its extraction's transistors and wiring capacitors, evaluated in every iteration.
+- The new rows: clock_supply (one run at ss_cold) took 47.6 core-minutes, sampling_shift (two generators, three corners) 16.2, and the clock generator's own configuration 3.3.
+
+What was measured for a cut, each change alone, on the design of 00a2d11 at tt (commit feaade6) unless named:
+- The timepoints come from the clock edges: 95 % of the accepted points lie within 12 ns after an edge of clk, and the largest step sets about 4 % of the steps, so a longer largest step saves little. A largest step of 1 ns in the ripple deck and a looser truncation tolerance (trtol of 10 and 14) saved time but moved figures by more than a cut may (0.5 dB for a spur or SFDR, the last printed digit elsewhere), and were not taken.
+- The bench's edges are not sharper than the figures need: 1 ns edges on clk in place of 200 ps took 1.7 % more iterations.
+- itl4, maxord, chgtol, abstol and vntol changed the time by nothing measurable.
+- The clock_supply deck with a largest step of 0.5 ns in place of 0.2 ns moved its spur by under 0.05 dB and saved no time (commit 25d3d6b), so it keeps 0.2 ns.
+- The matrix solver: ngspice here uses Sparse 1.3 unless told otherwise. With `.options klu`, the sfdr deck of aa17abb at tt took 696 s of transient CPU against 757 s, 8 % less, and read sfdr_dbc 93.40 dBc against 93.52 dBc (two runs at once, on an otherwise idle machine). It was not taken: the model bench's .noise fails under KLU, and the comparison of every figure that a solver change feeds at the three corners was not run. Even taken on every transistor deck it would save about 20 core-minutes.
+- Trapezoidal integration took 29 % fewer timepoints on the sfdr deck of 1dad03b at tt, but raised the largest bin that is no harmonic from -103.7 dBc to -99.3 dBc and the A/B image bin from -121.1 dBc to -104.3 dBc, so it would buy time with the accuracy that the spectral rows rely on.
+
+No cost that buys no accuracy was found that would pay for the drawn generator and the two rows. What would close the budget is coverage: the clock_supply run, the sampling_shift runs, the corners or samples of other benches, or the generator's extraction in the whole-circuit benches, and this state keeps all of them. What gave way in earlier runs stands: the start-up samples run at ss_cold alone and two of them, the extracted core's pedestal row runs at tt alone, and the long records stay make targets.
 
 ## Set-up
 
@@ -308,8 +342,8 @@ The planted faults are applied by signoff to a copy, and each is caught by a row
 ## Unmet and skipped
 
 signoff/pending lists every unmet row with its best figure and every part not built yet. In short:
-- switch_turn_on misses at every corner (7.52 ns at tt, 7.49 ns at ss_cold, and 1000 ns at ff_hot, where VGS ends below the row's 0.6 V floor on some tracks and reaches its band after 8.01 ns). Three attempts are recorded in doc/attempts/, and the row stands as out of reach, because the use switch's width is held by the idle-current row at ff_hot.
+- switch_turn_on misses at every corner (7.62 ns at tt, 7.51 ns at ss_cold, and 1000 ns at ff_hot, where VGS ends below the row's 0.6 V floor on some tracks and reaches its band after 8.07 ns). Three attempts are recorded in doc/attempts/, and the row stands as out of reach, because the use switch's width is held by the idle-current row at ff_hot.
 - switch_stress_ff_hot misses at ff_hot (1.359 V against 1.32 V), and also missed at the crossing corners ss_cold_high (1.380 V) and ff_wcs (1.360 V) in doc/crossings.rst. switch_stress holds tt and ss_cold.
-- circuit_stress_ff_hot misses at ff_hot (1.403 V). circuit_stress holds tt and ss_cold. What is left at ff_hot comes from dips below vss of nodes inside the drawn core, against a vddclk that is itself 1.32 V there. Both ff_hot rows stand as out of reach with their three attempts in doc/attempts/.
-- vddclk tolerates only 10 mVpp of square ripple near 37 MHz at tt, against at least 400 mVpp on vdd, so it must stay a quiet supply (doc/datasheet.md).
+- circuit_stress_ff_hot misses at ff_hot (1.384 V, and 1.403 V before the clock generator was drawn). circuit_stress holds tt and ss_cold. What is left at ff_hot comes from dips below vss of nodes inside the drawn core, against a vddclk that is itself 1.32 V there. Both ff_hot rows stand as out of reach with their three attempts in doc/attempts/.
+- vddclk holds the ripple spur limit with 200 mVpp of square ripple near 37 MHz at tt and ff_hot but only 100 mVpp at ss_cold, against at least 400 mVpp on vdd at every corner (`make supply-ripple` at commit 25d3d6b, doc/datasheet.md). At ss_cold the spur grows faster than the ripple, through a path other than the sampling instant that the runs did not isolate.
 - The deck's density rules were not judged on the drawn blocks, because they apply to a filled chip, and the flow's own LVS was not run on cutwell_seq.
