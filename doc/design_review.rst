@@ -274,7 +274,7 @@ The built design was read against its own runs after the clean-clone CI run of c
    * - X2
      - CI took 34 to 41 minutes and up to 260.5 core-minutes against the specification's aim of 30 minutes, and the next work adds a drawn block and two rows.
      - major
-     - The ripple, sfdr, function and vgs decks print their timepoints, rejected points, Newton iterations and CPU time, and scripts/bench_times.py tables them. The timepoints come from the clock edges, and every change that saved work (a longer maximum step, a looser truncation tolerance) moved figures, so nothing was cut. KLU saved 8 % of the sfdr deck's transient CPU at tt but was not taken, since .noise fails under it and its three-corner comparison was not run. With the clock generator drawn and both new rows in, the clean-clone run of aa17abb took 344.2 core-minutes and 75 min 28 s, so the budget of 260 core-minutes is missed; the README's section on CPU time gives where the time went.
+     - The ripple, sfdr, function and vgs decks print their timepoints, rejected points, Newton iterations and CPU time, and scripts/bench_times.py tables them. The timepoints come from the clock edges, and every change that saved work (a longer maximum step, a looser truncation tolerance) moved figures, so nothing was cut. KLU saved 8 % of the sfdr deck's transient CPU at tt but was not taken, since .noise fails under it and its three-corner comparison was not run. With the clock generator drawn and both new rows in, the clean-clone runs of aa17abb and fabfc6f took 344.2 and 292.2 core-minutes (75 min 28 s and 68 min 35 s) with the same figures, so the budget of 260 core-minutes is missed; the README's section on CPU time gives where the time went.
      - the time that the clean-clone ``.ci/run`` prints and the README's table of bench times
    * - X3
      - SFDR at ss_cold read 86.6 dBc against 89.0 dBc in an earlier clean-clone run, with no change that explained it.

@@ -74,7 +74,7 @@ Rows of the project's own:
 | switch_idle_current: idle_na | at most 1 nA | 0.0106 | 0.00001 | 0.771 | schematic |
 | conventional_ron_match: ron_ratio | 0.9 to 1.1, tt | 1.084 | | | schematic |
 
-Every figure in these tables comes from one run of `.ci/run` on a clean clone of commit aa17abb, which ran `signoff run` on signoff/clock_generator.toml, signoff/cutwell.toml (tt: 1.2 V, 27 C; ss_cold: ss, 1.08 V, -40 C, wcs passives; ff_hot: ff, 1.32 V, 85 C, bcs passives), signoff/th_core.toml and signoff/vb_generator.toml. cutwell.toml ended SIGNOFF OPEN with every failed item on the pending list, and the other three SIGNOFF PASS. signoff's values.csv labels the cutwell rows "schematic" whenever any cell of a bench is a schematic, so the view column above names the extracted cells. The pedestal rows are the sigma of 30 fixed-seed mismatch samples. The stress rows at tt and ss_cold gate CI. The three rows that are missed (switch_turn_on and the two stress rows at ff_hot) stand as out of reach, each with three recorded attempts (doc/attempts/). The sequencer's rows run once, on the RTL and on the routed block. Against the run of 5c96b39, whose figures these tables gave before, the clock generator is drawn and its sampling edge runs from vloc: the supply current rose from 101.6 uA to 111.5 uA, most of it the generator's (iddclk_ua 74.9 uA at tt in the clocks bench), SFDR at tt fell from 96.1 dBc to 93.5 dBc and rose at ss_cold and ff_hot, and circuit_stress at ff_hot fell from 1.403 V to 1.384 V, which is still missed.
+Every figure in these tables comes from one run of `.ci/run` on a clean clone of commit aa17abb (a second clean-clone run, of fabfc6f, after which only documents changed, gave every figure again), which ran `signoff run` on signoff/clock_generator.toml, signoff/cutwell.toml (tt: 1.2 V, 27 C; ss_cold: ss, 1.08 V, -40 C, wcs passives; ff_hot: ff, 1.32 V, 85 C, bcs passives), signoff/th_core.toml and signoff/vb_generator.toml. cutwell.toml ended SIGNOFF OPEN with every failed item on the pending list, and the other three SIGNOFF PASS. signoff's values.csv labels the cutwell rows "schematic" whenever any cell of a bench is a schematic, so the view column above names the extracted cells. The pedestal rows are the sigma of 30 fixed-seed mismatch samples. The stress rows at tt and ss_cold gate CI. The three rows that are missed (switch_turn_on and the two stress rows at ff_hot) stand as out of reach, each with three recorded attempts (doc/attempts/). The sequencer's rows run once, on the RTL and on the routed block. Against the run of 5c96b39, whose figures these tables gave before, the clock generator is drawn and its sampling edge runs from vloc: the supply current rose from 101.6 uA to 111.5 uA, most of it the generator's (iddclk_ua 74.9 uA at tt in the clocks bench), SFDR at tt fell from 96.1 dBc to 93.5 dBc and rose at ss_cold and ff_hot, and circuit_stress at ff_hot fell from 1.403 V to 1.384 V, which is still missed.
 
 The drawn core measures 198.0 um by 104.4 um (20671 um2, th_core.area_um2), and the extraction adds 928.9 fF of wiring capacitance (th_core.wiring_fF), both from the run above. The drawn VB generator measures 205.4 um by 174.4 um (35822 um2), most of it the 30 pF of VB decoupling and the 7 pF lag capacitor, and its extraction adds 652.8 fF (vb_generator.wiring_fF), 234.7 fF of it between the lag capacitor's bottom plate and the vdd shield under it. Its mirrors (the nb and pb mirrors, and M2 against the compensation diode Mw) are interdigitated with dummies at their ends, and M1 sits in an n-well of its own on VB. The lag capacitor's bottom plate (w) must follow vdd, so it lies over a vdd shield, Metal4 under its lower 40 um and Metal2 under the rest, with a vdd strip on Metal5 between it and the decoupling plates, and M2's gate (loop_in) runs on the top track beside loop_out, away from vref. The shield's share on Metal4 sets w's capacitance to vdd, which rejects ripple and costs phase margin, and doc/failures.rst gives the three layouts that were tried.
 
@@ -201,46 +201,52 @@ The deck's density rules apply to a filled chip and were not judged. One run of 
 
 The specification aims CI at 30 minutes on its 8 cores, and its hard limit is 120 minutes. `.ci/run` prints its wall and CPU time at the end, and `python3 scripts/bench_times.py build/signoff/*/spec` tables each bench's run time, summed over its runs (each run is one ngspice thread, or one OpenROAD thread, so its time is its CPU time), with the transient's accepted and rejected timepoints, Newton iterations and CPU seconds for the decks that print them through ngspice's rusage (function, sfdr, ripple and vgs). The run times are read from each run folder's first and last files, so they include any wait for a free core.
 
-The budget for this state of the design was the CPU time of the clean-clone run of 00a2d11, 260.5 core-minutes (40 min 38 s of wall time), with the clock generator drawn and the rows sampling_shift and clock_supply_spur added, so that what they cost would be paid for by cost that buys no accuracy. It is missed. The clean-clone run of aa17abb, the run that the Results give, took 75 min 28 s of wall time and 344.2 core-minutes, as `.ci/run` printed it, which bounds the wall time from below at 43.0 minutes on 8 cores against the aim of 30. Its clock_supply run started 28 minutes into CI and ended it alone, after 47.6 minutes. Nothing else ran on the machine but two runs of the sfdr deck beside that last run.
+The budget for this state of the design was the CPU time of the clean-clone run of 00a2d11, 260.5 core-minutes (40 min 38 s of wall time), with the clock generator drawn and the rows sampling_shift and clock_supply_spur added, so that what they cost would be paid for by cost that buys no accuracy. It is missed. Two clean-clone runs of the same benches gave the same figures (their values.csv are equal), as `.ci/run` printed them:
 
-| configuration | bench | runs | minutes | accepted timepoints | rejected | iterations | transient CPU s | minutes, run of e653c10 |
-|---|---|---|---|---|---|---|---|---|
-| clock_generator | generator | 3 | 2.1 |  |  |  |  |  |
-| clock_generator | vloc | 3 | 1.2 |  |  |  |  |  |
-| cutwell | function | 3 | 46.2 | 157707 | 69605 | 845221 | 2750 | 32.8 |
-| cutwell | sfdr | 3 | 44.1 | 144932 | 64314 | 777434 | 2605 | 31.1 |
-| cutwell | ripple (transistor deck, block runs and model) | 3 | 92.3 | 159801 | 64784 | 827046 | 4968 | 71.6 |
-| cutwell | model | 1 | 1.3 |  |  |  |  | 1.1 |
-| cutwell | vgs | 3 | 30.1 | 99942 | 44079 | 535173 | 1778 | 21.4 |
-| cutwell | pedestal (schematic core) | 90 | 12.3 |  |  |  |  | 11.6 |
-| cutwell | pedestal_core (extracted core, tt) | 30 | 5.8 |  |  |  |  | 5.1 |
-| cutwell | stress | 3 | 20.2 |  |  |  |  | 15.2 |
-| cutwell | startup (two samples at ss_cold) | 2 | 16.1 |  |  |  |  | 12.1 |
-| cutwell | clocks | 3 | 3.6 |  |  |  |  | 2.4 |
-| cutwell | sampling_shift | 3 | 16.2 |  |  |  |  | new |
-| cutwell | clock_supply (ss_cold) | 1 | 47.6 |  |  |  |  | new |
-| cutwell | stability | 9 | 0.1 |  |  |  |  | 0.1 |
-| cutwell | switch | 3 | 0.4 |  |  |  |  | 0.4 |
-| cutwell | logic | 1 | 0.0 |  |  |  |  | 0.0 |
-| cutwell | flow | 1 | 1.4 |  |  |  |  | 1.3 |
-| th_core | core | 3 | 1.0 |  |  |  |  | 1.1 |
-| vb_generator | loop | 3 | 0.1 |  |  |  |  | 0.1 |
-| | all benches | | 342.2 | | | | | 207.3 |
-
-The counts are summed over the three corners. The run of e653c10 is the budget's predecessor in the README, with the VB generator drawn and the clock generator a schematic; the run of 00a2d11 that set the budget gave no table here.
-
-Where the time went, against the design of 00a2d11:
-- Every whole-circuit bench simulates the clock generator's extraction, 232 transistors (its schematic's 208, with their fingers apart) and 1068 wiring capacitors, where the schematic of 00a2d11 placed 200 transistors and no wiring. The function, sfdr, ripple and vgs decks take about 1 % fewer timepoints and 3 % to 4 % fewer iterations than before, and each iteration costs more. At tt:
-
-| deck at tt | design of 00a2d11: accepted, rejected, iterations | transient CPU s | run of aa17abb: accepted, rejected, iterations | transient CPU s |
+| run | wall time | CPU, core-minutes | bound from CPU over 8 cores | what else ran |
 |---|---|---|---|---|
-| function | 53016, 24002, 292222 | 568 | 52640, 23196, 281000 | 876 |
-| sfdr | 48877, 22150, 268932 | 527 | 48381, 21316, 258200 | 836 |
-| ripple (transistor deck) | 54190, 21767, 284033 | 1063 | 53508, 21526, 275973 | 1678 |
-| vgs | 33605, 15111, 185266 | 404 | 33301, 14566, 177468 | 587 |
+| aa17abb, the run that the Results give | 75 min 28 s | 344.2 | 43.0 min | two runs of the sfdr deck beside its last bench |
+| fabfc6f, after which only documents changed | 68 min 35 s | 292.2 | 36.5 min | one run of the sfdr deck over its first 17 minutes |
 
-  The first columns are the measurements at feaade6, made with at most three runs at a time. CI runs eight at once, which cost 6 % to 20 % more CPU per run than one run alone in an earlier measurement of the clocks deck. Allowing 14 % for that, the rest of the rise, 27 % (vgs) to 39 % (sfdr and ripple), comes from the generator: its extraction's transistors and wiring capacitors, evaluated in every iteration.
-- The new rows: clock_supply (one run at ss_cold) took 47.6 core-minutes, sampling_shift (two generators, three corners) 16.2, and the clock generator's own configuration 3.3.
+The wall time is over the aim of 30 minutes both ways. In both runs the clock_supply run started 24 to 28 minutes into CI, after the benches of the rows listed before its own, and ended CI alone.
+
+| configuration | bench | runs | minutes, run of aa17abb | run of fabfc6f | accepted timepoints | rejected | iterations | transient CPU s, aa17abb | fabfc6f | minutes, run of e653c10 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| clock_generator | generator | 3 | 2.1 | 2.2 |  |  |  |  |  |  |
+| clock_generator | vloc | 3 | 1.2 | 1.4 |  |  |  |  |  |  |
+| cutwell | function | 3 | 46.2 | 40.4 | 157707 | 69605 | 845221 | 2750 | 2409 | 32.8 |
+| cutwell | sfdr | 3 | 44.1 | 38.1 | 144932 | 64314 | 777434 | 2605 | 2263 | 31.1 |
+| cutwell | ripple (transistor deck, block runs and model) | 3 | 92.3 | 79.3 | 159801 | 64784 | 827046 | 4968 | 4310 | 71.6 |
+| cutwell | model | 1 | 1.3 | 1.2 |  |  |  |  |  | 1.1 |
+| cutwell | vgs | 3 | 30.1 | 25.4 | 99942 | 44079 | 535173 | 1778 | 1499 | 21.4 |
+| cutwell | pedestal (schematic core) | 90 | 12.3 | 10.7 |  |  |  |  |  | 11.6 |
+| cutwell | pedestal_core (extracted core, tt) | 30 | 5.8 | 5.1 |  |  |  |  |  | 5.1 |
+| cutwell | stress | 3 | 20.2 | 16.6 |  |  |  |  |  | 15.2 |
+| cutwell | startup (two samples at ss_cold) | 2 | 16.1 | 13.6 |  |  |  |  |  | 12.1 |
+| cutwell | clocks | 3 | 3.6 | 3.3 |  |  |  |  |  | 2.4 |
+| cutwell | sampling_shift | 3 | 16.2 | 14.8 |  |  |  |  |  | new |
+| cutwell | clock_supply (ss_cold) | 1 | 47.6 | 43.9 |  |  |  |  |  | new |
+| cutwell | stability | 9 | 0.1 | 0.1 |  |  |  |  |  | 0.1 |
+| cutwell | switch | 3 | 0.4 | 0.4 |  |  |  |  |  | 0.4 |
+| cutwell | logic | 1 | 0.0 | 0.0 |  |  |  |  |  | 0.0 |
+| cutwell | flow | 1 | 1.4 | 1.3 |  |  |  |  |  | 1.3 |
+| th_core | core | 3 | 1.0 | 1.1 |  |  |  |  |  | 1.1 |
+| vb_generator | loop | 3 | 0.1 | 0.1 |  |  |  |  |  | 0.1 |
+| | all benches | | 342.2 | 298.8 | | | | | | 207.3 |
+
+The counts are summed over the three corners and are the same in both runs. The run of e653c10 is the last one that the README tabled before, with the VB generator drawn and the clock generator a schematic; the run of 00a2d11 that set the budget gave no table here.
+
+Where the time went, against the run of 00a2d11:
+- The new rows: clock_supply (one run at ss_cold) took 47.6 and 43.9 core-minutes in the two runs, sampling_shift (two generators, three corners) 16.2 and 14.8, and the clock generator's own configuration 3.3 and 3.6, about 62 to 67 core-minutes in all.
+- Every whole-circuit bench simulates the clock generator's extraction, 232 transistors (its schematic's 208, with their fingers apart) and 1068 wiring capacitors. A run of the sfdr deck at tt with the generator's schematic in its place, beside the run of fabfc6f, took 663.6 s of transient CPU for 250929 Newton iterations, against 722.3 s and 258200 for the deck with the extraction in that run, so the extraction costs about 9 % of each whole-circuit deck, about 20 core-minutes over function, sfdr, ripple, vgs, stress and startup.
+- The machine: the same deck and work took 836.1 s in the run of aa17abb and 722.3 s in the run of fabfc6f, and the whole of CI 344.2 and 292.2 core-minutes. The counts of the function, sfdr, ripple and vgs decks at tt against the design of 00a2d11, measured at feaade6 with at most three runs at a time, show that the work per deck did not grow:
+
+| deck at tt | design of 00a2d11: accepted, rejected, iterations | transient CPU s | run of aa17abb: accepted, rejected, iterations | transient CPU s, aa17abb | fabfc6f |
+|---|---|---|---|---|---|
+| function | 53016, 24002, 292222 | 568 | 52640, 23196, 281000 | 876 | 774 |
+| sfdr | 48877, 22150, 268932 | 527 | 48381, 21316, 258200 | 836 | 722 |
+| ripple (transistor deck) | 54190, 21767, 284033 | 1063 | 53508, 21526, 275973 | 1678 | 1449 |
+| vgs | 33605, 15111, 185266 | 404 | 33301, 14566, 177468 | 587 | 482 |
 
 What was measured for a cut, each change alone, on the design of 00a2d11 at tt (commit feaade6) unless named:
 - The timepoints come from the clock edges: 95 % of the accepted points lie within 12 ns after an edge of clk, and the largest step sets about 4 % of the steps, so a longer largest step saves little. A largest step of 1 ns in the ripple deck and a looser truncation tolerance (trtol of 10 and 14) saved time but moved figures by more than a cut may (0.5 dB for a spur or SFDR, the last printed digit elsewhere), and were not taken.
@@ -346,4 +352,5 @@ signoff/pending lists every unmet row with its best figure and every part not bu
 - switch_stress_ff_hot misses at ff_hot (1.359 V against 1.32 V), and also missed at the crossing corners ss_cold_high (1.380 V) and ff_wcs (1.360 V) in doc/crossings.rst. switch_stress holds tt and ss_cold.
 - circuit_stress_ff_hot misses at ff_hot (1.384 V, and 1.403 V before the clock generator was drawn). circuit_stress holds tt and ss_cold. What is left at ff_hot comes from dips below vss of nodes inside the drawn core, against a vddclk that is itself 1.32 V there. Both ff_hot rows stand as out of reach with their three attempts in doc/attempts/.
 - vddclk holds the ripple spur limit with 200 mVpp of square ripple near 37 MHz at tt and ff_hot but only 100 mVpp at ss_cold, against at least 400 mVpp on vdd at every corner (`make supply-ripple` at commit 25d3d6b, doc/datasheet.md). At ss_cold the spur grows faster than the ripple, through a path other than the sampling instant that the runs did not isolate.
+- CI took 292.2 and 344.2 core-minutes and 68 min 35 s and 75 min 28 s of wall time in two clean-clone runs, against a budget of 260 core-minutes and the specification's aim of 30 minutes; no cost that buys no accuracy was found to pay for the drawn clock generator and its two rows (CPU time, above).
 - The deck's density rules were not judged on the drawn blocks, because they apply to a filled chip, and the flow's own LVS was not run on cutwell_seq.
