@@ -127,10 +127,10 @@ Antenna ratio on the ramp gates
   The antenna deck found the ramps' sharpening inverters over the ratio on the first drawing, because their inputs reach only the ramp capacitor's top plate and a resistor, which the deck does not count as a path to diffusion. The ramp capacitors' top plates now reach their nodes through a TopMetal2 jumper, and ``make antenna`` found no violation on the generator.
 
 Refresh phases overlapping at a toggle
-  The clean-clone run of 40e4d1b stopped the function bench at ss_cold with 'the waveform is still moving at its end', and one of the two startup samples at ss_cold the same way. VB, read 0.2 ns before each refresh ends, alternated between about 0.8350 V at network A's ends and 0.8339 V at B's, 1.3 mV apart over the last eight reads against the 1 mV settling band, so startup_us could not be read. refb_a and refb_b came from sel and selb through matched gates and tapers, so at every second toggle refb_a fell one inverter before refb_b rose: on the drawn generator B's refresh ended 0.40 ns after A's began at ss_cold (0.25 ns at tt, 0.17 ns at ff_hot, read from the function bench's phases), both boost capacitors met on VB, and B's read fell in the dip of A's start. Each network's refresh gate now waits for the other network's refresh phase to be high (Xrefb_a_hold and Xrefb_b_hold), and the clocks bench prints the least time from one refresh's end to the other's start, refresh_handover_ns, which the row clock_refresh_handover holds to at least 0.2 ns. ``signoff sim signoff/cutwell.toml clocks --corner ss_cold`` read -0.40 ns on the generator of 40e4d1b and 0.72 ns after the change, with 0.42 ns at tt and 0.29 ns at ff_hot, and the function bench at ss_cold read startup_us of 1.40 us with the last eight reads within 0.55 mV.
+  The clean-clone run of 40e4d1b stopped the function bench at ss_cold with 'the waveform is still moving at its end', and one of the two startup samples at ss_cold the same way. VB, read 0.2 ns before each refresh ends, alternated between about 0.8350 V at network A's ends and 0.8339 V at B's, 1.3 mV apart over the last eight reads against the 1 mV settling band, so startup_us could not be read. refb_a and refb_b came from sel and selb through matched gates and tapers, so at every second toggle refb_a fell one inverter before refb_b rose: on the drawn generator B's refresh ended 0.40 ns after A's began at ss_cold (0.25 ns at tt, 0.17 ns at ff_hot, read from the function bench's phases), both boost capacitors met on VB, and B's read fell in the dip of A's start. Each network's refresh gate now waits for the other network's refresh phase to be high (Xrefb_a_hold and Xrefb_b_hold), and the clocks bench prints the least time from one refresh's end to the other's start, refresh_handover_ns, which the row clock_refresh_handover holds to at least 0.2 ns. ``signoff sim signoff/cutwell.toml clocks --corner ss_cold`` read -0.40 ns on the generator of 40e4d1b and 0.72 ns after the change (the design of 8855d50), with 0.42 ns at tt and 0.29 ns at ff_hot, and the function bench at ss_cold on the same design read startup_us of 1.40 us with the last eight reads within 0.55 mV.
 
 Operating point of the vloc bench
-  With the refresh handover of the note above, the vloc bench (signoff/clock_generator.toml) stopped at ss_cold in the clean-clone run of c82ef10 with 'Transient op failed, timestep too small': its AC analysis needs an operating point, and with clk and run held high the toggle flip-flop's slave latch and, once sel is undecided, the refresh handover may settle either way. It had converged only by ngspice's transient fallback before. Nodesets on the flip-flop and both refresh phases did not help. The bench now ramps vddclk from zero, as the other benches do, rides a 10 mVpp sine at 37.19 MHz on it from 100 ns, and reads the rejection from the peak-to-peak of vloc and vddclk from 700 ns to 900 ns. ``signoff sim signoff/clock_generator.toml vloc`` read -22.80 dB, -22.87 dB and -22.22 dB at ss_cold, tt and ff_hot, against -22.9 dB, -23.0 dB and -22.3 dB from the AC analysis on the generator of 273e717.
+  With the refresh handover of the note above, the vloc bench (signoff/clock_generator.toml) stopped at ss_cold in the clean-clone run of c82ef10 with 'Transient op failed, timestep too small': its AC analysis needs an operating point, and with clk and run held high the toggle flip-flop's slave latch and, once sel is undecided, the refresh handover may settle either way. It had converged only by ngspice's transient fallback before. Nodesets on the flip-flop and both refresh phases did not help. The bench now ramps vddclk from zero, as the other benches do, rides a 10 mVpp sine at 37.19 MHz on it from 100 ns, and reads the rejection from the peak-to-peak of vloc and vddclk from 700 ns to 900 ns. ``signoff sim signoff/clock_generator.toml vloc`` on the deck of aa17abb read -22.80 dB, -22.87 dB and -22.22 dB at ss_cold, tt and ff_hot, against -22.9 dB, -23.0 dB and -22.3 dB from the AC analysis on the generator of 273e717.
 
 Operating point at ss_cold
   The clocks bench at ss_cold stopped with 'timestep too small' in the operating point, and a short sfdr deck at ss_cold failed the same way with DC supplies. The latches of the flip-flop have no decided state when the clock supply starts at its full value. Every bench now ramps vddclk from 0 V in 2 ns, and the short sfdr deck at ss_cold runs (VB 0.839 V).
