@@ -567,7 +567,7 @@ def draw_delay_caps(draw, row, starts):
 
 
 def draw_local_caps(draw, top):
-    """XCloc1 below XCloc2, their top plates joined; returns XCloc2's span in y"""
+    """XCloc1 below XCloc2, both plates joined; returns XCloc2's span in y"""
     cap = pcell(draw.layout, "cmim", w=f"{LOCAL_CAP:g}u", l=f"{LOCAL_CAP:g}u")
     x = XCLOC_RIGHT - LOCAL_CAP
     upper = top - 0.6 - LOCAL_CAP
@@ -575,6 +575,9 @@ def draw_local_caps(draw, top):
     draw.place(cap, x, upper)
     draw.place(cap, x, lower)
     draw.box("TM1", x + 10.0, upper - MIM_SPACE - 1.0, x + LOCAL_CAP - 10.0, upper + 1.0)
+
+    # close the gap between the bottom plates, both on vss, since 0.4 um beside plates this wide breaks M5.f
+    draw.box("M5", x - 0.6, upper - MIM_SPACE, x + LOCAL_CAP + 0.6, upper)
     return upper, upper + LOCAL_CAP
 
 
