@@ -126,6 +126,9 @@ Track shortened by the delay taps' wiring
 Antenna ratio on the ramp gates
   The antenna deck found the ramps' sharpening inverters over the ratio on the first drawing, because their inputs reach only the ramp capacitor's top plate and a resistor, which the deck does not count as a path to diffusion. The ramp capacitors' top plates now reach their nodes through a TopMetal2 jumper, and ``make antenna`` found no violation on the generator.
 
+Gap between vloc's capacitor plates
+  A rule check run on a clean checkout of commit 5d53be8 found one M5.f fault in the generator at (-25.7, 27.2). XCloc1 and XCloc2 are 50 um square MIMs placed 1.6 um apart, so their Metal5 bottom plates stood 0.4 um apart along 51.2 um, against 0.6 um beside a line wider than 10 um over a run of more than 10 um. signoff's drc and the kit's run_drc.py (maximal rules, density off) both passed that layout. Both plates are on vss, so one Metal5 box now joins them into a single polygon, and at commit 42533f2 the kit's run_drc.py and signoff's drc, lvs and pex of the generator passed. vloc's capacitance to vss in the extraction rose by 0.24 fF.
+
 Refresh phases overlapping at a toggle
   The clean-clone run of 40e4d1b stopped the function bench at ss_cold with 'the waveform is still moving at its end', and one of the two startup samples at ss_cold the same way. VB, read 0.2 ns before each refresh ends, alternated between about 0.8350 V at network A's ends and 0.8339 V at B's, 1.3 mV apart over the last eight reads against the 1 mV settling band, so startup_us could not be read. refb_a and refb_b came from sel and selb through matched gates and tapers, so at every second toggle refb_a fell one inverter before refb_b rose: on the drawn generator B's refresh ended 0.40 ns after A's began at ss_cold (0.25 ns at tt, 0.17 ns at ff_hot, read from the function bench's phases), both boost capacitors met on VB, and B's read fell in the dip of A's start. Each network's refresh gate now waits for the other network's refresh phase to be high (Xrefb_a_hold and Xrefb_b_hold), and the clocks bench prints the least time from one refresh's end to the other's start, refresh_handover_ns, which the row clock_refresh_handover holds to at least 0.2 ns. ``signoff sim signoff/cutwell.toml clocks --corner ss_cold`` read -0.40 ns on the generator of 40e4d1b and 0.72 ns after the change (the design of 8855d50), with 0.42 ns at tt and 0.29 ns at ff_hot, and the function bench at ss_cold on the same design read startup_us of 1.40 us with the last eight reads within 0.55 mV.
 

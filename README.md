@@ -78,7 +78,7 @@ Every figure in these tables comes from one run of `.ci/run` on a clean clone of
 
 The drawn core measures 198.0 um by 104.4 um (20671 um2, th_core.area_um2), and the extraction adds 928.9 fF of wiring capacitance (th_core.wiring_fF), both from the run above. The drawn VB generator measures 205.4 um by 174.4 um (35822 um2), most of it the 30 pF of VB decoupling and the 7 pF lag capacitor, and its extraction adds 652.8 fF (vb_generator.wiring_fF), 234.7 fF of it between the lag capacitor's bottom plate and the vdd shield under it. Its mirrors (the nb and pb mirrors, and M2 against the compensation diode Mw) are interdigitated with dummies at their ends, and M1 sits in an n-well of its own on VB. The lag capacitor's bottom plate (w) must follow vdd, so it lies over a vdd shield, Metal4 under its lower 40 um and Metal2 under the rest, with a vdd strip on Metal5 between it and the decoupling plates, and M2's gate (loop_in) runs on the top track beside loop_out, away from vref. The shield's share on Metal4 sets w's capacitance to vdd, which rejects ripple and costs phase margin, and doc/failures.rst gives the three layouts that were tried.
 
-The drawn clock generator (layout/clock_generator.py) measures 139.7 um by 102.8 um (14365 um2, clock_generator.area_um2), and its extraction adds 567.8 fF of wiring capacitance (clock_generator.wiring_fF) on 232 transistors, the schematic's 208 with their fingers apart. Its gates stand in two rows between vddclk and vss rails, the timing row (clock and run buffers, the ramp drivers, the toggle flip-flop and the delay taps over their capacitors) and the driver row, with p1e's four stages at the driver row's left end in an n-well of their own on vloc. The fourteen rsil segments of vloc's filter and the four segments of the two ramps lie side by side in one bank of equal 40.7 um segments, the two ramp capacitors are equal squares side by side, each delay tap's two capacitors sit in the slot under it, and vloc's two 3.75 pF MIMs fill the left edge. Every port leaves on Metal4 at the top edge, which faces the core.
+The drawn clock generator (layout/clock_generator.py) measures 139.7 um by 102.8 um (14365 um2, clock_generator.area_um2), and its extraction adds 567.8 fF of wiring capacitance (clock_generator.wiring_fF) on 232 transistors, the schematic's 208 with their fingers apart. Its gates stand in two rows between vddclk and vss rails, the timing row (clock and run buffers, the ramp drivers, the toggle flip-flop and the delay taps over their capacitors) and the driver row, with p1e's four stages at the driver row's left end in an n-well of their own on vloc. The fourteen rsil segments of vloc's filter and the four segments of the two ramps lie side by side in one bank of equal 40.7 um segments, the two ramp capacitors are equal squares side by side, each delay tap's two capacitors sit in the slot under it, and vloc's two 3.75 pF MIMs fill the left edge on one Metal5 bottom plate. Every port leaves on Metal4 at the top edge, which faces the core.
 
 The generators' own rows read as follows in the run above, where signoff/vb_generator.toml and signoff/clock_generator.toml ended SIGNOFF PASS. The schematic column is the stability bench of signoff/cutwell.toml at tt and 40 uA in the same run, which makes the same measurement on the VB generator's schematic.
 
