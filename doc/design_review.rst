@@ -161,7 +161,7 @@ Review of the plan for the drawn core, the model and the logic
    * - P4
      - The own LU.b script was skipped on the grounds that the kit's deck measures the rule as the specification states it, which it does not.
      - major
-     - scripts/lub_check.py, tested on planted shapes and run on the drawn core. The wide-line spacing rules are measured by the kit's deck as stated, and the README quotes the DRC log lines that show they ran.
+     - scripts/lub_check.py, tested on planted shapes and run on the drawn core. The wide-line spacing rules are run by the kit's deck, and the README quotes the DRC log lines that show they ran. That deck's check keeps KLayout's shielding and can pass two wide lines that face each other, and no script of the project's own measures these rules.
      - tests/test_lub.py; the script's run on th_core in CI
    * - P5
      - The core-level and whole-circuit pedestal benches draw different mismatch for the same seeds, so two 30-sample sigmas compared within 20 % would miss a correct bench about 28 % of the time.

@@ -27,17 +27,17 @@ The core th_core (both switch halves and the sampling network) is drawn, and eve
 
 | row | limit | tt | ss_cold | ff_hot | view |
 |---|---|---|---|---|---|
-| function_tt: error_pct | at most 0.5 % FS, tt | 0.0005 | | | extracted th_core, vb_generator and clock_generator in the whole circuit, sequencer in d_cosim |
-| function: error_pct | at most 0.5 % FS | 0.0005 | 0.0008 | 0.0024 | extracted th_core, vb_generator and clock_generator in the whole circuit, sequencer in d_cosim |
+| function_tt: error_pct | at most 0.5 % FS, tt | 0.0004 | | | extracted th_core, vb_generator and clock_generator in the whole circuit, sequencer in d_cosim |
+| function: error_pct | at most 0.5 % FS | 0.0004 | 0.0009 | 0.0025 | extracted th_core, vb_generator and clock_generator in the whole circuit, sequencer in d_cosim |
 | function_gain: gain | at least 0.6 | 0.650 | 0.652 | 0.648 | extracted th_core, vb_generator and clock_generator in the whole circuit, sequencer in d_cosim |
 | startup: startup_us | at most 2 us | 1.29 | 1.40 | 1.19 | extracted th_core, vb_generator and clock_generator in the whole circuit, sequencer in d_cosim |
-| sfdr: sfdr_dbc | at least 66 dBc, extracted | 93.5 | 88.7 | 86.1 | extracted th_core, vb_generator and clock_generator |
-| sfdr_70 (stretch): sfdr_dbc | at least 70 dBc, tt | 93.5 | | | extracted th_core, vb_generator and clock_generator |
+| sfdr: sfdr_dbc | at least 66 dBc, extracted | 93.7 | 89.9 | 86.1 | extracted th_core, vb_generator and clock_generator |
+| sfdr_70 (stretch): sfdr_dbc | at least 70 dBc, tt | 93.7 | | | extracted th_core, vb_generator and clock_generator |
 | supply_current: supply_ua | at most 250 uA, tt | 111.5 | | | extracted th_core, vb_generator and clock_generator in the whole circuit |
 | ripple_spur: spur_dbfs | at most -72 dBFS, extracted | -114.1 | -113.2 | -113.5 | extracted th_core, vb_generator and clock_generator |
 | ripple_margin: margin_db | at least 10 dB | 35.2 | 41.4 | 29.0 | extracted th_core, vb_generator and clock_generator against the conventional schematic |
 | model_agreement: model_error_db | at most 3 dB | 0.68 | 0.88 | 0.79 | model against the extracted th_core, vb_generator and clock_generator |
-| vgs_spread: spread_mv | at most 40 mV | 20.7 | 17.9 | 24.4 | extracted th_core, vb_generator and clock_generator |
+| vgs_spread: spread_mv | at most 40 mV | 20.7 | 17.8 | 24.5 | extracted th_core, vb_generator and clock_generator |
 | pedestal_sigma: offset_mv, sigma of 30 | at most 1 mV | 0.161 | 0.107 | 0.229 | schematic core, extracted vb_generator |
 | vb_phase_margin: phase_margin_deg, worst of 0, 10, 40 uA | at least 55 deg | 70.2 | 71.6 | 68.7 | schematic generator |
 | sndr_model (stretch): sndr_db, kT/C noise estimated | at least 64 dB, tt | 67.2 (estimate) | | | model |
@@ -56,29 +56,29 @@ Rows of the project's own:
 | nonoverlap: nonoverlap_ns (signoff/clock_generator.toml) | at least 0.5 ns | 4.78 | 8.03 | 3.25 | extracted clock_generator |
 | vloc_rejection: rejection_db (signoff/clock_generator.toml) | at most -21 dB | -22.9 | -22.8 | -22.2 | extracted clock_generator |
 | pedestal_sigma_extracted: offset_mv, sigma of 30 | at most 1 mV, tt | 0.0526 | | | extracted th_core and vb_generator |
-| switch_turn_on: turn_on_ns | at most 5 ns | 7.62 (missed) | 7.51 (missed) | 1000 (missed, VGS below 0.6 V) | extracted th_core, vb_generator and clock_generator |
+| switch_turn_on: turn_on_ns | at most 5 ns | 7.62 (missed) | 7.50 (missed) | 1000 (missed, VGS below 0.6 V) | extracted th_core, vb_generator and clock_generator |
 | startup_spread: startup_us, 2 samples | 0.6 us to 1.75 us, ss_cold | | 1.400 to 1.400 | | extracted th_core, vb_generator and clock_generator in the whole circuit |
 | startup_vb: vb_v, 2 samples | 0.65 V to 1.03 V, ss_cold | | 0.834 to 0.834 | | extracted th_core, vb_generator and clock_generator in the whole circuit |
 | startup_refreshes: refreshes, 2 samples | at least 10, ss_cold | | 20 | | extracted th_core, vb_generator and clock_generator in the whole circuit |
 | clock_nonoverlap: nonoverlap_ns, p1 and p1e against p2 | at least 0.5 ns | 4.78 | 8.03 | 3.25 | extracted clock_generator |
 | clock_p1e_lead_min, clock_p1e_lead_max | 0.3 ns to 1 ns | 0.49 to 0.57 | 0.71 to 0.89 | 0.37 to 0.41 | extracted clock_generator |
-| clock_refresh_margin: ref_margin_ns | at least 1 ns | 8.19 | 14.32 | 5.43 | extracted clock_generator |
+| clock_refresh_margin: ref_margin_ns | at least 1 ns | 8.19 | 14.31 | 5.43 | extracted clock_generator |
 | clock_refresh_handover: refresh_handover_ns | at least 0.2 ns | 0.42 | 0.72 | 0.29 | extracted clock_generator |
-| sampling_shift: shift_ps | at most 5 ps | 0.83 | 1.00 | 0.60 | extracted clock_generator, schematic sampling network |
-| clock_supply_spur: spur_dbfs, 50 mVpp on vddclk | at most -72 dBFS, ss_cold | | -80.7 | | extracted th_core, vb_generator and clock_generator |
+| sampling_shift: shift_ps | at most 5 ps | 0.83 | 0.99 | 0.60 | extracted clock_generator, schematic sampling network |
+| clock_supply_spur: spur_dbfs, 50 mVpp on vddclk | at most -72 dBFS, ss_cold | | -80.8 | | extracted th_core, vb_generator and clock_generator |
 | vb_supply_slope: dvb_dvdd_pct, worst of 0, 10, 40 uA | at most 2 % | 0.21 | 0.32 | 0.20 | schematic generator |
 | vb_ripple: vb_ripple_mvpp | at most 2 mV | 1.26 | 1.33 | 1.25 | extracted th_core, vb_generator and clock_generator |
-| circuit_stress, circuit_stress_ff_hot: stress_v of the P half, whole circuit | at most 1.32 V | 1.290 | 1.282 | 1.384 (missed) | schematic switches, extracted vb_generator and clock_generator |
-| circuit_idle_current: idle_na, whole circuit | at most 1 nA | 0.0153 | 0.00007 | 0.897 | schematic switches, extracted vb_generator and clock_generator |
+| circuit_stress, circuit_stress_ff_hot: stress_v of the P half, whole circuit | at most 1.32 V | 1.289 | 1.282 | 1.384 (missed) | schematic switches, extracted vb_generator and clock_generator |
+| circuit_idle_current: idle_na, whole circuit | at most 1 nA | 0.0153 | 0.00007 | 0.899 | schematic switches, extracted vb_generator and clock_generator |
 | switch_stress, switch_stress_ff_hot: stress_v | at most 1.32 V | 1.255 | 1.298 | 1.359 (missed) | schematic |
 | switch_idle_current: idle_na | at most 1 nA | 0.0106 | 0.00001 | 0.771 | schematic |
 | conventional_ron_match: ron_ratio | 0.9 to 1.1, tt | 1.084 | | | schematic |
 
-Every figure in these tables comes from one run of `.ci/run` on a clean clone of commit aa17abb (a second clean-clone run, of fabfc6f, after which only documents changed, gave every figure again), which ran `signoff run` on signoff/clock_generator.toml, signoff/cutwell.toml (tt: 1.2 V, 27 C; ss_cold: ss, 1.08 V, -40 C, wcs passives; ff_hot: ff, 1.32 V, 85 C, bcs passives), signoff/th_core.toml and signoff/vb_generator.toml. cutwell.toml ended SIGNOFF OPEN with every failed item on the pending list, and the other three SIGNOFF PASS. signoff's values.csv labels the cutwell rows "schematic" whenever any cell of a bench is a schematic, so the view column above names the extracted cells. The pedestal rows are the sigma of 30 fixed-seed mismatch samples. The stress rows at tt and ss_cold gate CI. The three rows that are missed (switch_turn_on and the two stress rows at ff_hot) stand as out of reach, each with three recorded attempts (doc/attempts/). The sequencer's rows run once, on the RTL and on the routed block. Against the run of 5c96b39, whose figures these tables gave before, the clock generator is drawn and its sampling edge runs from vloc: the supply current rose from 101.6 uA to 111.5 uA, most of it the generator's (iddclk_ua 74.9 uA at tt in the clocks bench), SFDR at tt fell from 96.1 dBc to 93.5 dBc and rose at ss_cold and ff_hot, and circuit_stress at ff_hot fell from 1.403 V to 1.384 V, which is still missed.
+Every figure in these tables comes from one run of `.ci/run` on a clean clone of commit 23ee815, which ran `signoff run` on signoff/clock_generator.toml, signoff/cutwell.toml (tt: 1.2 V, 27 C; ss_cold: ss, 1.08 V, -40 C, wcs passives; ff_hot: ff, 1.32 V, 85 C, bcs passives), signoff/th_core.toml and signoff/vb_generator.toml. cutwell.toml ended SIGNOFF OPEN with every failed item on the pending list, and the other three SIGNOFF PASS. signoff's values.csv labels the cutwell rows "schematic" whenever any cell of a bench is a schematic, so the view column above names the extracted cells. The pedestal rows are the sigma of 30 fixed-seed mismatch samples. The stress rows at tt and ss_cold gate CI. The three rows that are missed (switch_turn_on and the two stress rows at ff_hot) stand as out of reach, each with three recorded attempts (doc/attempts/). The sequencer's rows run once, on the RTL and on the routed block. Against the run of 5c96b39, before the clock generator was drawn, the generator is drawn and its sampling edge runs from vloc: the supply current rose from 101.6 uA to 111.5 uA, most of it the generator's (iddclk_ua 74.9 uA at tt in the clocks bench), SFDR at tt fell from 96.1 dBc to 93.7 dBc and rose at ss_cold and ff_hot, and circuit_stress at ff_hot fell from 1.403 V to 1.384 V, which is still missed. Against the clean-clone runs of aa17abb and fabfc6f, whose layout had vloc's two capacitors on separate bottom plates, SFDR rose by 0.2 dB at tt and 1.2 dB at ss_cold, inside the simulator's error there (SFDR against the simulator's floor), and every other figure in these tables moved by at most two in its last printed digit.
 
 The drawn core measures 198.0 um by 104.4 um (20671 um2, th_core.area_um2), and the extraction adds 928.9 fF of wiring capacitance (th_core.wiring_fF), both from the run above. The drawn VB generator measures 205.4 um by 174.4 um (35822 um2), most of it the 30 pF of VB decoupling and the 7 pF lag capacitor, and its extraction adds 652.8 fF (vb_generator.wiring_fF), 234.7 fF of it between the lag capacitor's bottom plate and the vdd shield under it. Its mirrors (the nb and pb mirrors, and M2 against the compensation diode Mw) are interdigitated with dummies at their ends, and M1 sits in an n-well of its own on VB. The lag capacitor's bottom plate (w) must follow vdd, so it lies over a vdd shield, Metal4 under its lower 40 um and Metal2 under the rest, with a vdd strip on Metal5 between it and the decoupling plates, and M2's gate (loop_in) runs on the top track beside loop_out, away from vref. The shield's share on Metal4 sets w's capacitance to vdd, which rejects ripple and costs phase margin, and doc/failures.rst gives the three layouts that were tried.
 
-The drawn clock generator (layout/clock_generator.py) measures 139.7 um by 102.8 um (14365 um2, clock_generator.area_um2), and its extraction adds 567.8 fF of wiring capacitance (clock_generator.wiring_fF) on 232 transistors, the schematic's 208 with their fingers apart. Its gates stand in two rows between vddclk and vss rails, the timing row (clock and run buffers, the ramp drivers, the toggle flip-flop and the delay taps over their capacitors) and the driver row, with p1e's four stages at the driver row's left end in an n-well of their own on vloc. The fourteen rsil segments of vloc's filter and the four segments of the two ramps lie side by side in one bank of equal 40.7 um segments, the two ramp capacitors are equal squares side by side, each delay tap's two capacitors sit in the slot under it, and vloc's two 3.75 pF MIMs fill the left edge on one Metal5 bottom plate. Every port leaves on Metal4 at the top edge, which faces the core.
+The drawn clock generator (layout/clock_generator.py) measures 139.7 um by 102.8 um (14365 um2, clock_generator.area_um2), and its extraction adds 568.1 fF of wiring capacitance (clock_generator.wiring_fF) on 232 transistors, the schematic's 208 with their fingers apart. Its gates stand in two rows between vddclk and vss rails, the timing row (clock and run buffers, the ramp drivers, the toggle flip-flop and the delay taps over their capacitors) and the driver row, with p1e's four stages at the driver row's left end in an n-well of their own on vloc. The fourteen rsil segments of vloc's filter and the four segments of the two ramps lie side by side in one bank of equal 40.7 um segments, the two ramp capacitors are equal squares side by side, each delay tap's two capacitors sit in the slot under it, and vloc's two 3.75 pF MIMs fill the left edge on one Metal5 bottom plate. Every port leaves on Metal4 at the top edge, which faces the core.
 
 The generators' own rows read as follows in the run above, where signoff/vb_generator.toml and signoff/clock_generator.toml ended SIGNOFF PASS. The schematic column is the stability bench of signoff/cutwell.toml at tt and 40 uA in the same run, which makes the same measurement on the VB generator's schematic.
 
@@ -120,12 +120,12 @@ The last two have opposite signs: a higher vloc makes the edge earlier and lower
 | corner | shift_ps | edge_shift_ps | resistance_shift_ps | p1e_ripple_mvpp |
 |---|---|---|---|---|
 | tt | 0.83 | 1.37 | 0.63 | 4.9 |
-| ss_cold | 1.00 | 3.50 | 2.80 | 4.8 |
+| ss_cold | 0.99 | 3.50 | 2.79 | 4.8 |
 | ff_hot | 0.60 | 0.76 | 0.33 | 5.5 |
 
 At ss_cold the on-resistance part is above its share, because p1e's level carries 4.8 mVpp, and it cancels most of the edge's part. The row sampling_shift holds the effective shift to 5 ps at every corner.
 
-The clock_supply bench is the supply ripple testbench (benches/supply_ripple.sp) with 50 mVpp on vddclk and a quiet vdd, so that a Cutwell copy on the rippled vddclk sits beside one on a quiet vddclk, with the ripple bench's spur code and floor check. A run costs 30 to 55 core-minutes (47.6 in the run above), so CI runs it at ss_cold alone, where `make clock-supply`, which runs it at the three corners, finds the spur highest: -93.1 dBFS, -80.8 dBFS and -95.2 dBFS at tt, ss_cold and ff_hot at commit 273e717 (doc/attempts/clock_supply_spur_2.rst). CI read -80.7 dBFS at ss_cold in the run above, with the floor at -99.5 dBFS.
+The clock_supply bench is the supply ripple testbench (benches/supply_ripple.sp) with 50 mVpp on vddclk and a quiet vdd, so that a Cutwell copy on the rippled vddclk sits beside one on a quiet vddclk, with the ripple bench's spur code and floor check. A run costs 30 to 55 core-minutes (42.4 in the run above), so CI runs it at ss_cold alone, where `make clock-supply`, which runs it at the three corners, finds the spur highest: -93.1 dBFS, -80.8 dBFS and -95.2 dBFS at tt, ss_cold and ff_hot at commit 273e717 (doc/attempts/clock_supply_spur_2.rst). CI read -80.8 dBFS at ss_cold in the run above, with the floor at -99.7 dBFS.
 ### Pedestal on the schematic and on the drawn core
 
 The specification sets the pedestal row on schematic transistors, and it is judged there. The pedestal bench places both bootstrap_switch halves and the sampling network from their schematics, joined as th_core joins them, with its phases from bench sources through real impedances and edges and no start-up. VB comes from the VB generator's extraction, settled in the operating point, and is common to both halves, so a mismatch inside the generator moves both halves' gate drive alike and, to first order, adds no differential offset of its own. The pedestal_core bench runs the same stimulus on the extracted th_core, for the row pedestal_sigma_extracted at tt.
@@ -143,9 +143,9 @@ The offsets therefore set nearly all of the schematic's sigma. The whole-circuit
 
 The vgs bench also times the switch's turn-on in every measured track: from use's rise until VGS comes within 5 mV of its value 0.5 ns before use falls and stays there (turn_on_ns). A track whose VGS never gets there, or ends below 0.6 V, reads 1000 ns, so that a switch that never turns on fails. turn_on_band_ns is the same time without the 0.6 V floor.
 
-At ss_cold the switch used to take 11.46 ns, because the hold-off NOR read the local boosted node through a clip that stops a threshold below vddclk and released the bottom plate late. Its NMOS on that input is now 2 um, which also took the VGS spread at ss_cold from 38.8 mV to 18.4 mV. The row (switch_turn_on, at most 5 ns) is still missed at every corner: 7.62 ns at tt, 7.51 ns at ss_cold, and 1000 ns at ff_hot, where VGS ends near 0.6 V, on some tracks below the 0.6 V floor, and reaches its band after 8.07 ns (run above). What is left is the use switch XMU charging the gate node with a time constant near 1 ns, and XMU's width at its 0.5 um length is held by the 1 nA idle-current row at ff_hot. doc/attempts/ holds the three attempts, and the row stands as out of reach.
+At ss_cold the switch used to take 11.46 ns, because the hold-off NOR read the local boosted node through a clip that stops a threshold below vddclk and released the bottom plate late. Its NMOS on that input is now 2 um, which also took the VGS spread at ss_cold from 38.8 mV to 18.4 mV. The row (switch_turn_on, at most 5 ns) is still missed at every corner: 7.62 ns at tt, 7.50 ns at ss_cold, and 1000 ns at ff_hot, where VGS ends near 0.6 V, on some tracks below the 0.6 V floor, and reaches its band after 8.06 ns (run above). What is left is the use switch XMU charging the gate node with a time constant near 1 ns, and XMU's width at its 0.5 um length is held by the 1 nA idle-current row at ff_hot. doc/attempts/ holds the three attempts, and the row stands as out of reach.
 
-The VGS spread at ff_hot read 25.3 mV against the design's 25 mV aim, 23.0 mV of it from the input level. The boosted node shares charge with about 90 fF of capacitance that does not follow the input, against C_X, which the MIM's bcs corner makes 0.9 times its typical value at ff_hot. Each C_X is now 38.1 um by 36.5 um (2.09 pF) in place of 36.5 um square, and the spread read 20.5 mV, 17.7 mV and 24.4 mV at tt, ss_cold and ff_hot in the clean-clone run of 5c96b39 (doc/attempts/vgs_spread_1.rst), and 20.7 mV, 17.9 mV and 24.4 mV in the run above, with the drawn clock generator. `make vgs-nodes CORNER=ff_hot` prints what C_X gives up in each track.
+The VGS spread at ff_hot read 25.3 mV against the design's 25 mV aim, 23.0 mV of it from the input level. The boosted node shares charge with about 90 fF of capacitance that does not follow the input, against C_X, which the MIM's bcs corner makes 0.9 times its typical value at ff_hot. Each C_X is now 38.1 um by 36.5 um (2.09 pF) in place of 36.5 um square, and the spread read 20.5 mV, 17.7 mV and 24.4 mV at tt, ss_cold and ff_hot in the clean-clone run of 5c96b39 (doc/attempts/vgs_spread_1.rst), and 20.7 mV, 17.8 mV and 24.5 mV in the run above, with the drawn clock generator. `make vgs-nodes CORNER=ff_hot` prints what C_X gives up in each track.
 
 ### Start-up under mismatch
 
@@ -177,21 +177,23 @@ signoff renames a probe only on an instance of the drawn cell placed in the deck
 
 The specification asks for a script of the project's own for LU.b and for the space beside wide lines. The kit's deck implements LU.b as N+ active that does not touch the tie region grown by 20 um, so an N+ bar with one end 18 um and the other 25 um from the only tie passes there. scripts/lub_check.py measures the rule as stated: N+ active outside an n-well, less the substrate ties grown by 20 um, must be empty. It is tested on planted shapes (tests/test_lub.py) and `make lub` runs it on the three drawn blocks in CI, where it found 53 N+ areas and 13 ties on th_core, 10 N+ areas and 6 ties on vb_generator and 84 N+ areas and 14 ties on clock_generator, and passed.
 
-The wide-line spacing rules are implemented in the kit's deck as the specification states them (width by opening, run by projection), so no script of the project's own repeats them. These lines of the DRC log of th_core (build/signoff/th_core/drc/back.log, from the run above) show that they ran:
+The kit's deck runs the wide-line spacing rules (M1.e, M1.f, Mn.e, Mn.f and TM2.bR) in signoff's DRC, with width taken by opening and run by projection as the specification states them. These lines of the DRC log of th_core (build/signoff/th_core/drc/back.log, from the run above) show that they ran:
 
 ```
-2026-12-24 22:56:18 +0000: Memory Usage (403196K) : Executing rule M1.e
-2026-12-24 22:56:18 +0000: Memory Usage (403324K) : Executing rule M1.f
-2026-12-24 22:56:18 +0000: Memory Usage (403452K) : Executing rule M2.e
-2026-12-24 22:56:18 +0000: Memory Usage (403452K) : Executing rule M2.f
-2026-12-24 22:56:18 +0000: Memory Usage (403452K) : Executing rule M3.e
-2026-12-24 22:56:18 +0000: Memory Usage (403452K) : Executing rule M3.f
-2026-12-24 22:56:18 +0000: Memory Usage (403452K) : Executing rule M4.e
-2026-12-24 22:56:19 +0000: Memory Usage (403452K) : Executing rule M4.f
-2026-12-24 22:56:19 +0000: Memory Usage (403452K) : Executing rule M5.e
-2026-12-24 22:56:19 +0000: Memory Usage (403452K) : Executing rule M5.f
-2026-12-24 22:56:19 +0000: Memory Usage (403452K) : Executing rule TM2.bR
+2026-12-26 13:01:32 +0000: Memory Usage (405924K) : Executing rule M1.e
+2026-12-26 13:01:32 +0000: Memory Usage (406052K) : Executing rule M1.f
+2026-12-26 13:01:32 +0000: Memory Usage (406180K) : Executing rule M2.e
+2026-12-26 13:01:32 +0000: Memory Usage (406180K) : Executing rule M2.f
+2026-12-26 13:01:32 +0000: Memory Usage (406180K) : Executing rule M3.e
+2026-12-26 13:01:32 +0000: Memory Usage (406180K) : Executing rule M3.f
+2026-12-26 13:01:32 +0000: Memory Usage (406180K) : Executing rule M4.e
+2026-12-26 13:01:32 +0000: Memory Usage (406180K) : Executing rule M4.f
+2026-12-26 13:01:32 +0000: Memory Usage (406180K) : Executing rule M5.e
+2026-12-26 13:01:32 +0000: Memory Usage (406180K) : Executing rule M5.f
+2026-12-26 13:01:32 +0000: Memory Usage (406180K) : Executing rule TM2.bR
 ```
+
+The deck's separation check keeps KLayout's default shielding, which can let two wide lines that face each other pass. It passed the clock generator of commit 5d53be8, whose vloc capacitors had Metal5 bottom plates 0.4 um apart over 51.2 um against the 0.6 um of M5.f (doc/failures.rst), while the same check with shielding off (KLayout's transparent option) reports that pair. Run with shielding off for every wide-line rule, once and outside CI, it found nothing on the three drawn blocks of commit 42533f2. No script of the project's own measures these rules, so CI does not catch such a gap.
 
 The kit's antenna rules are not part of signoff's DRC, so `make antenna` (scripts/antenna_check.py) runs the kit's antenna deck (rule_decks/antenna.drc, on one thread) on th_core, vb_generator and clock_generator in CI and fails on any violation or on a report that is missing, garbled or unfinished (tests/test_antenna.py). Its first run on th_core found 72 Ant.b errors on 18 small gates of use_a, use_b, refb_a, refb_b and pd, with ratios from 223 to 294 against 200, because the long Metal4 phase straps met those gates at Metal4. Each strap now reaches its gates through a Metal5 jumper, and the run in CI found 0 violations on all three blocks.
 
@@ -201,45 +203,46 @@ The deck's density rules apply to a filled chip and were not judged. One run of 
 
 The specification aims CI at 30 minutes on its 8 cores, and its hard limit is 120 minutes. `.ci/run` prints its wall and CPU time at the end, and `python3 scripts/bench_times.py build/signoff/*/spec` tables each bench's run time, summed over its runs (each run is one ngspice thread, or one OpenROAD thread, so its time is its CPU time), with the transient's accepted and rejected timepoints, Newton iterations and CPU seconds for the decks that print them through ngspice's rusage (function, sfdr, ripple and vgs). The run times are read from each run folder's first and last files, so they include any wait for a free core.
 
-The budget for this state of the design was the CPU time of the clean-clone run of 00a2d11, 260.5 core-minutes (40 min 38 s of wall time), with the clock generator drawn and the rows sampling_shift and clock_supply_spur added, so that what they cost would be paid for by cost that buys no accuracy. It is missed. Two clean-clone runs of the same benches gave the same figures (their values.csv are equal), as `.ci/run` printed them:
+The budget for this state of the design was the CPU time of the clean-clone run of 00a2d11, 260.5 core-minutes (40 min 38 s of wall time), with the clock generator drawn and the rows sampling_shift and clock_supply_spur added, so that what they cost would be paid for by cost that buys no accuracy. It is missed. Two clean-clone runs of the same benches, aa17abb and fabfc6f, gave the same figures (their values.csv are equal), and a third, of 23ee815, whose clock generator has vloc's two capacitors on one bottom plate, gave the figures of the Results. `.ci/run` printed these times:
 
 | run | wall time | CPU, core-minutes | bound from CPU over 8 cores | what else ran |
 |---|---|---|---|---|
-| aa17abb, the run that the Results give | 75 min 28 s | 344.2 | 43.0 min | two runs of the sfdr deck beside its last bench |
-| fabfc6f, after which only documents changed | 68 min 35 s | 292.2 | 36.5 min | one run of the sfdr deck over its first 17 minutes |
+| aa17abb | 75 min 28 s | 344.2 | 43.0 min | two runs of the sfdr deck beside its last bench |
+| fabfc6f | 68 min 35 s | 292.2 | 36.5 min | one run of the sfdr deck over its first 17 minutes |
+| 23ee815, the run that the Results give | 64 min 44 s | 279.2 | 34.9 min | nothing but short commands |
 
-The wall time is over the aim of 30 minutes both ways. In both runs the clock_supply run started 24 to 28 minutes into CI, after the benches of the rows listed before its own, and ended CI alone.
+The wall time is over the aim of 30 minutes every way. In the first two runs the clock_supply run started 24 to 28 minutes into CI, after the benches of the rows listed before its own, and ended CI alone.
 
-| configuration | bench | runs | minutes, run of aa17abb | run of fabfc6f | accepted timepoints | rejected | iterations | transient CPU s, aa17abb | fabfc6f | minutes, run of e653c10 |
-|---|---|---|---|---|---|---|---|---|---|---|
-| clock_generator | generator | 3 | 2.1 | 2.2 |  |  |  |  |  |  |
-| clock_generator | vloc | 3 | 1.2 | 1.4 |  |  |  |  |  |  |
-| cutwell | function | 3 | 46.2 | 40.4 | 157707 | 69605 | 845221 | 2750 | 2409 | 32.8 |
-| cutwell | sfdr | 3 | 44.1 | 38.1 | 144932 | 64314 | 777434 | 2605 | 2263 | 31.1 |
-| cutwell | ripple (transistor deck, block runs and model) | 3 | 92.3 | 79.3 | 159801 | 64784 | 827046 | 4968 | 4310 | 71.6 |
-| cutwell | model | 1 | 1.3 | 1.2 |  |  |  |  |  | 1.1 |
-| cutwell | vgs | 3 | 30.1 | 25.4 | 99942 | 44079 | 535173 | 1778 | 1499 | 21.4 |
-| cutwell | pedestal (schematic core) | 90 | 12.3 | 10.7 |  |  |  |  |  | 11.6 |
-| cutwell | pedestal_core (extracted core, tt) | 30 | 5.8 | 5.1 |  |  |  |  |  | 5.1 |
-| cutwell | stress | 3 | 20.2 | 16.6 |  |  |  |  |  | 15.2 |
-| cutwell | startup (two samples at ss_cold) | 2 | 16.1 | 13.6 |  |  |  |  |  | 12.1 |
-| cutwell | clocks | 3 | 3.6 | 3.3 |  |  |  |  |  | 2.4 |
-| cutwell | sampling_shift | 3 | 16.2 | 14.8 |  |  |  |  |  | new |
-| cutwell | clock_supply (ss_cold) | 1 | 47.6 | 43.9 |  |  |  |  |  | new |
-| cutwell | stability | 9 | 0.1 | 0.1 |  |  |  |  |  | 0.1 |
-| cutwell | switch | 3 | 0.4 | 0.4 |  |  |  |  |  | 0.4 |
-| cutwell | logic | 1 | 0.0 | 0.0 |  |  |  |  |  | 0.0 |
-| cutwell | flow | 1 | 1.4 | 1.3 |  |  |  |  |  | 1.3 |
-| th_core | core | 3 | 1.0 | 1.1 |  |  |  |  |  | 1.1 |
-| vb_generator | loop | 3 | 0.1 | 0.1 |  |  |  |  |  | 0.1 |
-| | all benches | | 342.2 | 298.8 | | | | | | 207.3 |
+| configuration | bench | runs | minutes, run of aa17abb | run of fabfc6f | run of 23ee815 | accepted timepoints | rejected | iterations | transient CPU s, aa17abb | fabfc6f | 23ee815 | minutes, run of e653c10 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| clock_generator | generator | 3 | 2.1 | 2.2 | 2.0 |  |  |  |  |  |  |  |
+| clock_generator | vloc | 3 | 1.2 | 1.4 | 1.2 |  |  |  |  |  |  |  |
+| cutwell | function | 3 | 46.2 | 40.4 | 36.2 | 157707 | 69605 | 845221 | 2750 | 2409 | 2162 | 32.8 |
+| cutwell | sfdr | 3 | 44.1 | 38.1 | 34.0 | 144932 | 64314 | 777434 | 2605 | 2263 | 2019 | 31.1 |
+| cutwell | ripple (transistor deck, block runs and model) | 3 | 92.3 | 79.3 | 71.9 | 159801 | 64784 | 827046 | 4968 | 4310 | 3870 | 71.6 |
+| cutwell | model | 1 | 1.3 | 1.2 | 1.1 |  |  |  |  |  |  | 1.1 |
+| cutwell | vgs | 3 | 30.1 | 25.4 | 23.5 | 99942 | 44079 | 535173 | 1778 | 1499 | 1386 | 21.4 |
+| cutwell | pedestal (schematic core) | 90 | 12.3 | 10.7 | 10.4 |  |  |  |  |  |  | 11.6 |
+| cutwell | pedestal_core (extracted core, tt) | 30 | 5.8 | 5.1 | 5.0 |  |  |  |  |  |  | 5.1 |
+| cutwell | stress | 3 | 20.2 | 16.6 | 16.1 |  |  |  |  |  |  | 15.2 |
+| cutwell | startup (two samples at ss_cold) | 2 | 16.1 | 13.6 | 13.4 |  |  |  |  |  |  | 12.1 |
+| cutwell | clocks | 3 | 3.6 | 3.3 | 3.1 |  |  |  |  |  |  | 2.4 |
+| cutwell | sampling_shift | 3 | 16.2 | 14.8 | 13.8 |  |  |  |  |  |  | new |
+| cutwell | clock_supply (ss_cold) | 1 | 47.6 | 43.9 | 42.4 |  |  |  |  |  |  | new |
+| cutwell | stability | 9 | 0.1 | 0.1 | 0.1 |  |  |  |  |  |  | 0.1 |
+| cutwell | switch | 3 | 0.4 | 0.4 | 0.4 |  |  |  |  |  |  | 0.4 |
+| cutwell | logic | 1 | 0.0 | 0.0 | 0.0 |  |  |  |  |  |  | 0.0 |
+| cutwell | flow | 1 | 1.4 | 1.3 | 1.3 |  |  |  |  |  |  | 1.3 |
+| th_core | core | 3 | 1.0 | 1.1 | 1.1 |  |  |  |  |  |  | 1.1 |
+| vb_generator | loop | 3 | 0.1 | 0.1 | 0.1 |  |  |  |  |  |  | 0.1 |
+|  | all benches |  | 342.2 | 298.8 | 277.1 |  |  |  |  |  |  | 207.3 |
 
-The counts are summed over the three corners and are the same in both runs. The run of e653c10 is the last one that the README tabled before, with the VB generator drawn and the clock generator a schematic; the run of 00a2d11 that set the budget gave no table here.
+The counts are summed over the three corners and are the same in the runs of aa17abb and fabfc6f. The run of 23ee815 differed from them by less than 0.5 % in each count. The run of e653c10 is the last one that the README tabled before, with the VB generator drawn and the clock generator a schematic; the run of 00a2d11 that set the budget gave no table here.
 
 Where the time went, against the run of 00a2d11:
-- The new rows: clock_supply (one run at ss_cold) took 47.6 and 43.9 core-minutes in the two runs, sampling_shift (two generators, three corners) 16.2 and 14.8, and the clock generator's own configuration 3.3 and 3.6, about 62 to 67 core-minutes in all.
+- The new rows: clock_supply (one run at ss_cold) took 47.6, 43.9 and 42.4 core-minutes in the three runs, sampling_shift (two generators, three corners) 16.2, 14.8 and 13.8, and the clock generator's own configuration 3.3, 3.6 and 3.2, about 59 to 67 core-minutes in all.
 - Every whole-circuit bench simulates the clock generator's extraction, 232 transistors (its schematic's 208, with their fingers apart) and 1068 wiring capacitors. A run of the sfdr deck at tt with the generator's schematic in its place, beside the run of fabfc6f, took 663.6 s of transient CPU for 250929 Newton iterations, against 722.3 s and 258200 for the deck with the extraction in that run, so the extraction costs about 9 % of each whole-circuit deck, about 20 core-minutes over function, sfdr, ripple, vgs, stress and startup.
-- The machine: the same deck and work took 836.1 s in the run of aa17abb and 722.3 s in the run of fabfc6f, and the whole of CI 344.2 and 292.2 core-minutes. The counts of the function, sfdr, ripple and vgs decks at tt against the design of 00a2d11, measured at feaade6 with at most three runs at a time, show that the work per deck did not grow:
+- The machine: the same deck and work took 836.1 s in the run of aa17abb and 722.3 s in the run of fabfc6f, and the whole of CI 344.2 and 292.2 core-minutes. The run of 23ee815 took 653.8 s on that deck, with 48369 accepted timepoints against 48381, and 279.2 core-minutes in all. The counts of the function, sfdr, ripple and vgs decks at tt against the design of 00a2d11, measured at feaade6 with at most three runs at a time, show that the work per deck did not grow:
 
 | deck at tt | design of 00a2d11: accepted, rejected, iterations | transient CPU s | run of aa17abb: accepted, rejected, iterations | transient CPU s, aa17abb | fabfc6f |
 |---|---|---|---|---|---|
@@ -348,9 +351,10 @@ The planted faults are applied by signoff to a copy, and each is caught by a row
 ## Unmet and skipped
 
 signoff/pending lists every unmet row with its best figure and every part not built yet. In short:
-- switch_turn_on misses at every corner (7.62 ns at tt, 7.51 ns at ss_cold, and 1000 ns at ff_hot, where VGS ends below the row's 0.6 V floor on some tracks and reaches its band after 8.07 ns). Three attempts are recorded in doc/attempts/, and the row stands as out of reach, because the use switch's width is held by the idle-current row at ff_hot.
+- switch_turn_on misses at every corner (7.62 ns at tt, 7.50 ns at ss_cold, and 1000 ns at ff_hot, where VGS ends below the row's 0.6 V floor on some tracks and reaches its band after 8.06 ns). Three attempts are recorded in doc/attempts/, and the row stands as out of reach, because the use switch's width is held by the idle-current row at ff_hot.
 - switch_stress_ff_hot misses at ff_hot (1.359 V against 1.32 V), and also missed at the crossing corners ss_cold_high (1.380 V) and ff_wcs (1.360 V) in doc/crossings.rst. switch_stress holds tt and ss_cold.
 - circuit_stress_ff_hot misses at ff_hot (1.384 V, and 1.403 V before the clock generator was drawn). circuit_stress holds tt and ss_cold. What is left at ff_hot comes from dips below vss of nodes inside the drawn core, against a vddclk that is itself 1.32 V there. Both ff_hot rows stand as out of reach with their three attempts in doc/attempts/.
 - vddclk holds the ripple spur limit with 200 mVpp of square ripple near 37 MHz at tt and ff_hot but only 100 mVpp at ss_cold, against at least 400 mVpp on vdd at every corner (`make supply-ripple` at commit 25d3d6b, doc/datasheet.md). At ss_cold the spur grows faster than the ripple, through a path other than the sampling instant that the runs did not isolate.
-- CI took 292.2 and 344.2 core-minutes and 68 min 35 s and 75 min 28 s of wall time in two clean-clone runs, against a budget of 260 core-minutes and the specification's aim of 30 minutes; no cost that buys no accuracy was found to pay for the drawn clock generator and its two rows (CPU time, above).
+- CI took 279.2 to 344.2 core-minutes and 64 min 44 s to 75 min 28 s of wall time in three clean-clone runs, against a budget of 260 core-minutes and the specification's aim of 30 minutes; no cost that buys no accuracy was found to pay for the drawn clock generator and its two rows (CPU time, above).
 - The deck's density rules were not judged on the drawn blocks, because they apply to a filled chip, and the flow's own LVS was not run on cutwell_seq.
+- No script of the project's own measures the wide-line spacing rules, which the specification asks for, and the kit's deck in signoff's DRC can pass two wide lines that face each other (Rule checks of the project's own).
